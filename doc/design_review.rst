@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan in "LADCC architecture" was reviewed before any design work, from nothing but the statement of work, the locked specification and the plan itself. Every finding (DR-1 to DR-10) is kept only with a failing case worked through the plan at its worst corner, and the plan was changed as the fix column shows ("Design review of the architecture"). A second set of cases (R2-1 to R2-3) came later from a reading of the plan, with nothing simulated, and the table gives the project's answer to each.
+
+Build steps are those of "LADCC architecture", section "Build order". Open rows are named as in ``signoff/pending``. The answers to R2-1 to R2-3 change the plan, and the changed plan is to be reviewed in the same way before step 4 builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - DR-1
+     - The native diode of the floating battery has a threshold below zero, so with Vgs = Vds it sits in triode at 2 to 50 mV while the native follower needs -0.06 to -0.21 V. With IB = 20 uA and K = 5 the X stage drew 314 to 349 uA at tt and 736 to 849 uA at ff 85 C instead of 100 uA. The supply current then reaches 1.5 to 1.9 mA at ff 85 C before the amplifier and the reference are counted.
+     - high
+     - The battery uses a native replica follower at the current density, Vds and source voltage of the X-stage native device. No native diode is used.
+     - Not built yet, step 4. The topology study gates the X-stage current at 0.7 to 1.4 times K IB at all nine corners.
+   * - DR-2
+     - With the PMOS follower's well on VDD, body effect at a 0.75 V source raises \|Vgs\| at 100 uA to 0.71 V at ss -40 C and 0.75 V at sf -40 C. Node B must then sit at 40 mV and 1 mV. An NMOS-input error amplifier cannot pull its output below about 0.22 V there.
+     - high
+     - The PMOS follower and the battery PMOS each sit in an n-well tied to the device source. The error amplifier has a PMOS input pair (about 50 um2 per device) with an NMOS mirror load.
+     - Not built yet, step 2 (a test cell with a PMOS device in its own well) and step 4.
+   * - DR-3
+     - The study asked for 50 mV of margin on every device with Z anywhere from 0.25 to 1.25 V, which no cascoded or regulated output can meet. At Z = 1.25 V the PMOS side carries 0.52 mA into 1 kOhm, and a two-device stack needs 0.48 V where 0.25 V is left. A simple mirror that fits gave Iz/Ix of 0.75 to 0.94.
+     - high
+     - The binding rows are held with Z from 0.5 to 1.0 V, with the load current that Z then carries. The 1 Vpp full scale became a measured figure, listed when unmet, and a DC sweep of Ix to plus and minus 0.5 mA is recorded at ss -40 C and sf -40 C. R2-1 tightens this fix.
+     - Not built yet, step 4 (topology study). See R2-1.
+   * - DR-4
+     - The constant-gm bias scales every gm with 1/R. At ss -40 C the res_xhigh_po resistor is about 1.37 times nominal, so IB falls to about 0.57 times nominal, the open-loop Rx rises to about 335 Ohm and the loop gain drops by a third. A loop gain of 3 set at tt then gives about 150 Ohm against the 100 Ohm limit. The plan also gave 110 Ohm open-loop at tt, where 167 to 240 Ohm is correct.
+     - high
+     - The Rx budget is taken from simulated gm at ss -40 C with that corner's resistor, and the loop gain at 1 MHz must be at least 4.5 there. The open-loop figure at tt is corrected to about 170 Ohm.
+     - Not built yet, steps 4 and 5.
+   * - DR-5
+     - The optimiser ran the plain tt, ss, ff, sf and fs model sections with nominal resistors and capacitors. Sign-off pairs ss with high and ff with low resistors and capacitors, and holds tt at 27 C. At ff 85 C the bias current differs by about 18 %, so the 2 % recheck either fails a good point or passes against a corner that sign-off does not run.
+     - high
+     - The optimiser reads its corners from ``signoff/ladcc.limits.toml`` and loads the same model sections as sign-off, with tt added at -40 C and 85 C. The recheck compares corner by corner.
+     - Not built yet, step 5.
+   * - DR-6
+     - A halved Z-side mirror patched only in the Jinja2 template changes the schematic but not the GDS, which is drawn from ``sizing.json``. Sign-off simulates the extracted netlist, so ``current_gain`` still passes and LVS fails instead, which does not show the fault. A patch of ``sizing.json`` without a build changes nothing.
+     - medium
+     - The fault patches ``sizing.json`` for both devices that drive Z, and its build regenerates the netlist and the GDS. The mirror generator draws unequal finger counts in both directions (1:2 and 2:1).
+     - Mirror ratios: ``tests/test_mirror.py`` (finger pattern and drawn units at 1:2 and 2:1), and the test cells ``mirror_n12`` (NMOS 1:2) and ``mirror_p21`` (PMOS 2:1) through DRC and LVS in ``signoff run``. The fault is not built yet, step 6.
+   * - DR-7
+     - The CI table added up to 22 minutes on 8 cores. DRC, LVS, extraction, the spec runs and the faults are about 136 core-minutes of parallel work, which is about 68 minutes on 2 cores and 73 minutes in all, past the 60 minute limit. The recheck and the Verilog-A comparison were missing from the table.
+     - medium
+     - The budget is stated for 2 cores with a target of 45 minutes. Transients are kept short, and ``make mc`` and the corner crossings run outside CI.
+     - The CI time measured with ``taskset -c 0,1`` and ``signoff run -j 2``, recorded in the README (section "CI time"). It is measured again at every build step.
+   * - DR-8
+     - The Iz/Ix bandwidth budget counted only the mirror gates. With the native follower's drain and the junctions included, simple 1:1 mirrors gave 179 MHz at tt and 163 MHz at ss 85 C. A cascode of the same size brought this to 129 and 116 MHz, below the 150 MHz limit before extraction.
+     - medium
+     - The budget includes the follower drain and the cascode nodes, and the cascodes run at a higher current density than the mirrors. The schematic target is 190 MHz at ss 85 C and ss -40 C, which holds 20 % back for extraction.
+     - Not built yet, steps 4 and 5.
+   * - DR-9
+     - The conveyor needs the native nfet_03v3_nvt (HVI, native implant and 3.3 V rules), a res_xhigh_po resistor and a cascoded mirror. No primitive or test cell drew them, so their first DRC and LVS would have come with the whole conveyor at the layout step.
+     - medium
+     - ``mos.py`` draws the native device, a resistor primitive draws res_xhigh_po and the mirror gets a cascode option. Each one has its own signed-off test cell before the conveyor is laid out.
+     - Not built yet, step 2 (a test cell for each).
+   * - DR-10
+     - A 2.4 pF DAC of 2 um units, driven from Z through 1 kOhm, has a time constant of 2.7 ns. After a 10 ns sampling phase about 12 mV (3 LSB) of the previous 0.52 V step remains.
+     - medium
+     - The DAC uses units near the minimum size (about 0.7 pF in all). DAC settling, the comparator decision and the SAR register delay are budgeted together within one bit cycle.
+     - Not built yet, step 8.
+   * - R2-1
+     - The 1 Vpp full scale (Z from 0.25 to 1.25 V, Ix of plus and minus 0.5 mA into 1 kOhm) is only a recorded figure, so a conveyor that clips at half scale passes every binding row. At ss -40 C, mirrors sized for 100 uA at 0.3 uA/um carry 1.5 uA/um at 0.5 mA and need \|Vgs_p\| of about 0.68 V. The native follower is then left 1.5 - 0.68 - 0.75 = 0.07 V where it needs 0.1 V. At Z = 1.25 V the output stack needs 0.48 V and has 0.25 V.
+     - high
+     - The full swing (Ix of plus and minus 0.5 mA with Z from 0.25 to 1.25 V) is an acceptance condition of the topology study. Iz/Ix over that range is gated by a project test on the extracted netlist at all nine corners. Where no candidate meets it, the shortfall is listed as an open item with the best figure reached.
+     - Not built yet, step 4 (topology study, open row ``unbuilt:topology_study``) and step 6.
+   * - R2-2
+     - Start-up and loop stability are checked only on the schematic before sizing. No binding row detects a reference stuck at zero current, because the operating point finds the conducting state. Nor does one detect an unstable offset loop, because the AC analysis still gives a good Rx.
+     - high
+     - Start-up under a supply ramp and the phase margin of the offset loop (at least 55 degrees) are repeated on the final extracted netlist at all nine corners as gating project tests. Phase margin is also a constraint of the optimiser.
+     - Not built yet, steps 4 to 6 (open rows ``unbuilt:topology_study`` and ``unbuilt:optimiser``).
+   * - R2-3
+     - The figure ``rx_ohm`` is not defined as a magnitude. With the dominant pole at node A the X impedance at 1 MHz is mostly inductive, Zx = R0/(1 - jT). At ss -40 C with R0 = 335 Ohm and T = 1.6, the real part is 335/3.56 = 94 Ohm and passes, while the magnitude is 335/1.89 = 178 Ohm (reactance 151 Ohm, phase 58 degrees).
+     - medium
+     - ``rx_ohm`` is the magnitude of Vx/Ix at 1 MHz, in the port bench, the optimiser and the topology study alike.
+     - Not built yet, step 4 (open row ``unbuilt:bench_ports``).
+
+The reviews found the rest of the plan sound. This includes the CCII+ sign convention of the mirrors, the gate-voltage table (reproduced within 10 mV), the offset scaling with area against the PDK mismatch coefficients and the noise estimate of 11 to 12 pA/rtHz. It also includes the 318 MHz load pole behind the 20 MHz transimpedance row, the loop polarity outside the amplifier's input range, the damped R-L impedance at X, the mismatch models of all three device types, the LVS and DRC faults, and the kT/C and MIM matching arithmetic of the SAR ADC.

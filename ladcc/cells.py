@@ -1,0 +1,82 @@
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ladcc import tech
+from ladcc.primitives import shapes
+from ladcc.primitives.guard_ring import guard_ring
+from ladcc.primitives.mirror import mirror
+from ladcc.primitives.shapes import Box, cut_positions, pin, rect
+
+RING_CLEARANCE = 400
+FRONT_LAYERS = ("diff", "poly", "licon", "npc", "nsdm", "psdm", "lvtn", "li", "mcon", "met1", "via")
+
+
+def _tie_bus(cell, bus, ring):
+    # carry the rail bus over both sides of the ring and drop onto its metal
+    side, box = bus
+    wide = Box(ring.outer.x1, box.y1, ring.outer.x2, box.y2)
+    rect(cell, "met2", wide)
+    via = tech.nm(tech.RULES["via.1a"])
+    space = tech.rule_nm("via.2")
+    for column in (ring.metal[2], ring.metal[3]):
+        area = Box(column.x1, box.y1, column.x2, box.y2).grow(-tech.rule_nm("via.5a"), -tech.rule_nm("via.4a"))
+        placed = shapes.cuts(cell, "via", area, via, space)
+        if not placed:
+            raise ValueError("no via fits between the rail bus and the ring")
+
+
+def ringed(layout, name, block, kind, rail, labels):
+    """Top cell with `block` inside a guard ring on `rail`, and its buses labelled as ports."""
+    top = layout.create_cell(name)
+    top.insert(kdb.CellInstArray(block.cell.cell_index(), kdb.Trans()))
+    content = shapes.bbox(block.cell, FRONT_LAYERS)
+    ring = guard_ring(top, kind, content.grow(RING_CLEARANCE), rail)
+    _tie_bus(top, block.buses[rail], ring)
+    for net in labels:
+        side, box = block.buses[net]
+        pin(top, "met2", net, Box(box.x1, box.y1, box.x1 + 600, box.y2))
+    bottom = ring.metal[0]
+    pin(top, "met1", rail, Box(bottom.x1 + 600, bottom.y1, bottom.x1 + 1200, bottom.y2))
+    return top, ring
+
+
+def mirror_n12(layout):
+    block = mirror(layout, "mirror_n12_row", "nfet_01v8_lvt", 2.0, 0.5, (1, 2), rail="VSS")
+    return ringed(layout, "mirror_n12", block.row, "ptap", "VSS", ["IN", "OUT"])
+
+
+def mirror_p21(layout):
+    block = mirror(layout, "mirror_p21_row", "pfet_01v8_lvt", 2.0, 0.5, (2, 1), rail="VDD")
+    return ringed(layout, "mirror_p21", block.row, "nwell", "VDD", ["IN", "OUT"])
+
+
+CELLS = {"mirror_n12": mirror_n12, "mirror_p21": mirror_p21}
+
+
+def build(name, out_dir):
+    layout = shapes.new_layout()
+    top, _ = CELLS[name](layout)
+    path = Path(out_dir) / f"{name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path), kdb.SaveLayoutOptions())
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ladcc.cells")
+    parser.add_argument("out", help="folder for the GDS files")
+    parser.add_argument("names", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+    for name in args.names or CELLS:
+        if name not in CELLS:
+            print(f"cells: no test cell {name}", file=sys.stderr)
+            return 2
+        print(build(name, args.out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,222 @@
+from dataclasses import dataclass, field
+
+from ladcc import tech
+from ladcc.primitives.shapes import Box, cut_positions, cuts, rect
+
+CONTACT = 170
+SOURCE_DRAIN = 290
+CONTACT_MARGIN = 60
+METAL_STRIPE = 260
+STRAP_GAP = 340
+STRAP_HEIGHT = 330
+STRAP_CONTACT = 80
+BUS_WIDTH = 300
+BUS_PITCH = 600
+BUS_CLEARANCE = 300
+VIA = 150
+STRAP_REACH = 700
+
+
+@dataclass
+class Row:
+    cell: object
+    device: str
+    w: int
+    l: int
+    gates: list
+    regions: list
+    diff: Box
+    buses: dict = field(default_factory=dict)
+    stripes: dict = field(default_factory=dict)
+    vias: list = field(default_factory=list)
+
+    @property
+    def pitch(self):
+        return SOURCE_DRAIN + self.l
+
+    def gate_box(self, index):
+        x = index * self.pitch + SOURCE_DRAIN
+        return Box(x, self.diff.y1, x + self.l, self.diff.y2)
+
+    def region_box(self, index):
+        x = index * self.pitch
+        return Box(x, self.diff.y1, x + SOURCE_DRAIN, self.diff.y2)
+
+
+def check_device(device, w, l):
+    if device not in tech.DEVICES:
+        raise ValueError(f"unknown device {device!r}, expected one of {sorted(tech.DEVICES)}")
+    limits = tech.DEVICES[device]
+    if l < limits["min_l"] - 1e-9:
+        raise ValueError(f"{device} needs L of at least {limits['min_l']} um, got {l}")
+    if w < limits["min_w"] - 1e-9:
+        raise ValueError(f"{device} needs W of at least {limits['min_w']} um per finger, got {w}")
+
+
+def finger_row(layout, name, device, w, l, gates, regions, up=(), gate_side=None, order=None):
+    """Fingers on one diffusion. Region nets in `up` go to buses above, the rest below."""
+    check_device(device, w, l)
+    if len(gates) < 1:
+        raise ValueError("a row needs at least one finger")
+    if len(regions) != len(gates) + 1:
+        raise ValueError(f"{len(gates)} fingers need {len(gates) + 1} source and drain nets, got {len(regions)}")
+    gate_side = dict(gate_side or {})
+    for net in set(gates):
+        gate_side.setdefault(net, "top" if net in up or net not in regions else "bottom")
+        if net in regions and gate_side[net] != ("top" if net in up else "bottom"):
+            raise ValueError(f"gate net {net} shares a bus with its region and must route to the same side")
+    for side in ("top", "bottom"):
+        nets = [net for net in gate_side if gate_side[net] == side]
+        if len(nets) > 1:
+            raise ValueError(f"gate nets {sorted(nets)} would share the {side} strap")
+
+    cell = layout.create_cell(name)
+    channel = tech.DEVICES[device]["channel"]
+    width, length = tech.snap(w), tech.snap(l)
+    pitch = SOURCE_DRAIN + length
+    diff = Box(0, 0, len(gates) * pitch + SOURCE_DRAIN, width)
+    row = Row(cell, device, width, length, list(gates), list(regions), diff)
+
+    # diffusion, implant and threshold marker
+    rect(cell, "diff", diff)
+    rect(cell, "nsdm" if channel == "n" else "psdm", diff.grow(tech.rule_nm("nsd.5a")))
+    rect(cell, "lvtn", diff.grow(tech.rule_nm("lvtn.4b")))
+
+    # buses, nearest first
+    sides = {"top": [], "bottom": []}
+    for net in order or []:
+        if net in regions or net in gate_side:
+            side = "top" if net in up or gate_side.get(net) == "top" else "bottom"
+            sides[side].append(net)
+    for net in list(dict.fromkeys(regions)) + list(gate_side):
+        side = "top" if net in up or gate_side.get(net) == "top" else "bottom"
+        if net not in sides[side]:
+            sides[side].append(net)
+    has_strap = {side: any(value == side for value in gate_side.values()) for side in sides}
+    top_base = width + (STRAP_GAP + STRAP_HEIGHT if has_strap["top"] else 0) + BUS_CLEARANCE
+    bottom_base = -((STRAP_GAP + STRAP_HEIGHT if has_strap["bottom"] else 0) + BUS_CLEARANCE)
+    bus_span = (diff.x1 - BUS_CLEARANCE, diff.x2 + BUS_CLEARANCE)
+    for index, net in enumerate(sides["top"]):
+        y1 = top_base + index * BUS_PITCH
+        row.buses[net] = ("top", Box(bus_span[0], y1, bus_span[1], y1 + BUS_WIDTH))
+    for index, net in enumerate(sides["bottom"]):
+        y2 = bottom_base - index * BUS_PITCH
+        row.buses[net] = ("bottom", Box(bus_span[0], y2 - BUS_WIDTH, bus_span[1], y2))
+
+    # source and drain contacts
+    for index, net in enumerate(regions):
+        region = row.region_box(index)
+        column = Box(region.x1 + CONTACT_MARGIN, CONTACT_MARGIN, region.x2 - CONTACT_MARGIN, width - CONTACT_MARGIN)
+        licons = cuts(cell, "licon", column, CONTACT, tech.rule_nm("licon.2"))
+        if not licons:
+            raise ValueError(f"no contact fits a finger of W = {w} um")
+        enclosure = tech.rule_nm("li.5")
+        strip = Box(column.x1, licons[0].y1 - enclosure, column.x2, licons[-1].y2 + enclosure)
+        rect(cell, "li", strip)
+        mcons = cuts(cell, "mcon", strip, CONTACT, tech.rule_nm("ct.2"))
+        stripe = Box(region.x1 + (SOURCE_DRAIN - METAL_STRIPE) // 2, mcons[0].y1 - tech.rule_nm("m1.5"),
+                     region.x2 - (SOURCE_DRAIN - METAL_STRIPE) // 2, mcons[-1].y2 + tech.rule_nm("m1.5"))
+        row.stripes[index] = _drop_to_bus(cell, row, stripe, row.buses[net])
+
+    # gates and straps
+    endcap = tech.rule_nm("poly.8")
+    for index, net in enumerate(gates):
+        gate = row.gate_box(index)
+        y1, y2 = -endcap, width + endcap
+        if gate_side[net] == "top":
+            y2 = width + STRAP_GAP
+        else:
+            y1 = -STRAP_GAP
+        rect(cell, "poly", Box(gate.x1, y1, gate.x2, y2))
+    for net, side in gate_side.items():
+        members = [index for index, gate_net in enumerate(gates) if gate_net == net]
+        _strap(cell, row, members, side, row.buses[net])
+
+    # buses reach every via dropped on them
+    for net, (side, bus) in row.buses.items():
+        vias = [via for via in row.vias if bus.y1 < via.y1 < bus.y2]
+        left = min([bus.x1] + [via.x1 - BUS_CLEARANCE for via in vias])
+        right = max([bus.x2] + [via.x2 + BUS_CLEARANCE for via in vias])
+        row.buses[net] = (side, rect(cell, "met2", Box(left, bus.y1, right, bus.y2)))
+    return row
+
+
+def _drop_to_bus(cell, row, stripe, bus):
+    side, bus_box = bus
+    x = (stripe.x1 + stripe.x2) // 2 - VIA // 2
+    y = (bus_box.y1 + bus_box.y2) // 2 - VIA // 2
+    via = Box(x, y, x + VIA, y + VIA)
+    row.vias.append(rect(cell, "via", via))
+    end = tech.rule_nm("via.5a")
+    if side == "top":
+        stripe = Box(stripe.x1, stripe.y1, stripe.x2, max(stripe.y2, via.y2 + end))
+    else:
+        stripe = Box(stripe.x1, min(stripe.y1, via.y1 - end), stripe.x2, stripe.y2)
+    return rect(cell, "met1", stripe)
+
+
+def _strap(cell, row, members, side, bus):
+    width = row.w
+    if side == "top":
+        poly = (width + STRAP_GAP, width + STRAP_GAP + STRAP_HEIGHT)
+    else:
+        poly = (-STRAP_GAP - STRAP_HEIGHT, -STRAP_GAP)
+    contact_y = poly[0] + STRAP_CONTACT if side == "top" else poly[1] - STRAP_CONTACT - CONTACT
+
+    licons = []
+    for index in members:
+        gate = row.gate_box(index)
+        x = (gate.x1 + gate.x2) // 2 - CONTACT // 2
+        x -= x % tech.GRID_NM
+        licons.append(rect(cell, "licon", Box(x, contact_y, x + CONTACT, contact_y + CONTACT)))
+    first, last = row.gate_box(members[0]), row.gate_box(members[-1])
+    enclosure = tech.rule_nm("licon.8")
+    span = (min(first.x1, licons[0].x1 - enclosure), max(last.x2, licons[-1].x2 + enclosure))
+    rect(cell, "npc", Box(licons[0].x1, contact_y, licons[-1].x2, contact_y + CONTACT).grow(tech.rule_nm("licon.15")))
+    edge = tech.rule_nm("li.5")
+    li = Box(licons[0].x1 - edge, contact_y, licons[-1].x2 + edge, contact_y + CONTACT)
+    crossing = [stripe for stripe in row.stripes.values() if (stripe.y2 > li.y2 if side == "top" else stripe.y1 < li.y1)]
+    free = _free(li, crossing)
+
+    # a row too dense for a pad carries its strap out past both ends
+    if not free:
+        reach = row.diff.x2 - row.diff.x1
+        span = (min(span[0], row.diff.x1 - STRAP_REACH), max(span[1], row.diff.x2 + STRAP_REACH))
+        li = Box(span[0], li.y1, span[1], li.y2)
+        free = _free(li, crossing)
+        if not free:
+            raise ValueError(f"no room for a gate contact on the {side} strap of {row.cell.name} ({reach} nm row)")
+    rect(cell, "poly", Box(span[0], poly[0], span[1], poly[1]))
+    rect(cell, "li", li)
+
+    pads = 0
+    for start, stop in free:
+        center = (start + stop) // 2
+        center -= center % tech.GRID_NM
+        left = center - CONTACT // 2
+        left -= left % tech.GRID_NM
+        mcon = rect(cell, "mcon", Box(left, contact_y, left + CONTACT, contact_y + CONTACT))
+        left = center - METAL_STRIPE // 2
+        left -= left % tech.GRID_NM
+        pad = Box(left, mcon.y1 - tech.rule_nm("m1.5"), left + METAL_STRIPE, mcon.y2 + tech.rule_nm("m1.5"))
+        _drop_to_bus(cell, row, pad, bus)
+        pads += 1
+    return pads
+
+
+def _free(li, crossing):
+    # stretches of the strap that a metal pad can take
+    spacing = tech.rule_nm("m1.2")
+    free = [(li.x1, li.x2)]
+    for stripe in crossing:
+        cut = (stripe.x1 - spacing, stripe.x2 + spacing)
+        free = [piece for start, stop in free for piece in ((start, min(stop, cut[0])), (max(start, cut[1]), stop)) if piece[1] > piece[0]]
+    return [(start, stop) for start, stop in free if stop - start >= METAL_STRIPE]
+
+
+def transistor(layout, name, device, w, l, fingers, drain="D", gate="G", source="S"):
+    """Multi-finger device with sources at both ends, drains up and sources down."""
+    if not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"a transistor needs a whole number of fingers of at least 1, got {fingers}")
+    regions = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+    return finger_row(layout, name, device, w, l, [gate] * fingers, regions, up={drain}, order=[drain, gate, source])

@@ -1,0 +1,147 @@
+import os
+from pathlib import Path
+
+GRID_NM = 5
+DBU_UM = 0.001
+
+# gds layer and datatype
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "hvi": (75, 20),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "li_pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "boundary": (235, 4),
+}
+
+# design rules in um, named as in the rule manual
+RULES = {
+    "nwell.1": 0.84,
+    "nwell.2a": 1.27,
+    "difftap.1": 0.15,
+    "difftap.3": 0.27,
+    "difftap.8": 0.18,
+    "difftap.9": 0.34,
+    "difftap.10": 0.18,
+    "difftap.11": 0.13,
+    "poly.1a": 0.15,
+    "poly.1b": 0.35,
+    "poly.2": 0.21,
+    "poly.4": 0.075,
+    "poly.7": 0.25,
+    "poly.8": 0.13,
+    "licon.1": 0.17,
+    "licon.2": 0.17,
+    "licon.4": 0.09,
+    "licon.5a": 0.04,
+    "licon.5c": 0.06,
+    "licon.7": 0.12,
+    "licon.8": 0.05,
+    "licon.8a": 0.08,
+    "licon.9": 0.11,
+    "licon.11": 0.055,
+    "licon.14": 0.19,
+    "npc.1": 0.27,
+    "npc.2": 0.27,
+    "licon.15": 0.10,
+    "nsdm.1": 0.38,
+    "nsdm.2": 0.38,
+    "psdm.1": 0.38,
+    "psdm.2": 0.38,
+    "nsd.5a": 0.125,
+    "psd.5a": 0.125,
+    "lvtn.1a": 0.38,
+    "lvtn.2": 0.38,
+    "lvtn.4b": 0.18,
+    "li.1": 0.17,
+    "li.3": 0.17,
+    "li.5": 0.08,
+    "li.6": 0.0561,
+    "ct.1": 0.17,
+    "ct.2": 0.19,
+    "m1.1": 0.14,
+    "m1.2": 0.14,
+    "m1.4": 0.03,
+    "m1.5": 0.06,
+    "m1.6": 0.083,
+    "via.1a": 0.15,
+    "via.2": 0.17,
+    "via.4a": 0.055,
+    "via.5a": 0.085,
+    "m2.1": 0.14,
+    "m2.2": 0.14,
+    "m2.4": 0.055,
+    "m2.5": 0.085,
+    "m2.6": 0.0676,
+    "via2.1a": 0.2,
+    "via2.2": 0.2,
+    "via2.4": 0.04,
+    "via2.5": 0.085,
+    "m3.1": 0.3,
+    "m3.2": 0.3,
+    "m3.4": 0.065,
+}
+
+# model bins of the devices drawn here
+DEVICES = {
+    "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "channel": "n", "min_l": 0.15, "min_w": 0.42},
+    "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "channel": "p", "min_l": 0.35, "min_w": 0.42},
+}
+
+
+def rule(name):
+    return RULES[name]
+
+
+def nm(value_um):
+    return int(round(value_um * 1000))
+
+
+def snap(value_um):
+    return int(round(value_um * 1000 / GRID_NM)) * GRID_NM
+
+
+def snap_up(value_nm):
+    return -(-value_nm // GRID_NM) * GRID_NM
+
+
+def rule_nm(name):
+    return snap_up(nm(RULES[name]))
+
+
+def kit_dir(name="sky130A"):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    kit = Path(root) / name
+    if not kit.is_dir():
+        raise RuntimeError(f"no kit {name} under PDK_ROOT ({root})")
+    return kit
+
+
+def drc_deck(name="sky130A"):
+    return kit_dir(name) / "libs.tech" / "klayout" / "drc" / f"{name}_mr.drc"
+
+
+def magic_tech(name="sky130A"):
+    return kit_dir(name) / "libs.tech" / "magic" / f"{name}.tech"

@@ -1,0 +1,59 @@
+import klayout.db as kdb
+import pytest
+
+from conftest import off_grid, region
+from ladcc.primitives.mirror import interdigitate, mirror
+
+
+@pytest.mark.parametrize("ratio, pattern", [
+    ((1, 2), "BAB"),
+    ((2, 1), "ABA"),
+    ((1, 1), "BA"),
+    ((2, 4), "BABBAB"),
+    ((4, 2), "ABAABA"),
+])
+def test_pattern(ratio, pattern):
+    assert interdigitate(*ratio) == pattern
+
+
+@pytest.mark.parametrize("inputs, outputs", [(3, 5), (5, 3), (1, 7), (6, 6)])
+def test_pattern_counts(inputs, outputs):
+    pattern = interdigitate(inputs, outputs)
+    assert pattern.count("A") == inputs and pattern.count("B") == outputs
+
+
+@pytest.mark.parametrize("ratio", [(0, 2), (2, 0), (1.5, 2), (-1, 1)])
+def test_invalid_ratio_raises(ratio):
+    with pytest.raises(ValueError, match="whole number of units"):
+        interdigitate(*ratio)
+
+
+@pytest.mark.parametrize("device, ratio, rail", [("nfet_01v8_lvt", (1, 2), "VSS"), ("pfet_01v8_lvt", (2, 1), "VDD")])
+def test_drawn_units_and_dummies(layout, device, ratio, rail):
+    built = mirror(layout, "mirror", device, 2.0, 0.5, ratio, rail=rail)
+    row = built.row
+    units = ratio[0] + ratio[1]
+    assert built.pattern == "D" + interdigitate(*ratio) + "D"
+    assert len(row.gates) == 2 * units + 2
+    assert row.gates[0] == row.gates[-1] == rail
+    assert set(row.gates[1:-1]) == {"IN"}
+    assert row.regions[:2] == [rail, rail] and row.regions[-2:] == [rail, rail]
+    assert row.regions.count("IN") == ratio[0] and row.regions.count("OUT") == ratio[1]
+    gates = region(row.cell, "poly") & region(row.cell, "diff")
+    assert gates.count() == 2 * units + 2
+    assert off_grid(row.cell) == []
+
+
+def test_dummies_tie_to_the_rail_bus(layout):
+    row = mirror(layout, "mirror", "nfet_01v8_lvt", 2.0, 0.5, (1, 2)).row
+    assert row.buses["VSS"][0] == "bottom"
+    assert row.buses["IN"][0] == "top" and row.buses["OUT"][0] == "top"
+    poly = region(row.cell, "poly")
+    last = len(row.gates) - 1
+
+    def piece(index):
+        return poly.interacting(kdb.Region(row.gate_box(index).to_kdb()))
+
+    assert (piece(0) ^ piece(last)).is_empty()
+    assert not (piece(0) ^ piece(1)).is_empty()
+    assert (piece(1) ^ piece(last - 1)).is_empty()

@@ -1,0 +1,75 @@
+import pytest
+
+from conftest import off_grid, region
+from ladcc.primitives.mos import SOURCE_DRAIN, finger_row, transistor
+
+
+def gates(row):
+    return list(region(row.cell, "poly").__and__(region(row.cell, "diff")).each())
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3, 6])
+def test_finger_count_and_size(layout, fingers):
+    row = transistor(layout, "device", "nfet_01v8_lvt", 1.0, 0.5, fingers)
+    found = sorted(gates(row), key=lambda polygon: polygon.bbox().left)
+    assert len(found) == fingers
+    for polygon in found:
+        assert polygon.bbox().width() == 500
+        assert polygon.bbox().height() == 1000
+    assert [box.bbox().left for box in found] == [SOURCE_DRAIN + index * (SOURCE_DRAIN + 500) for index in range(fingers)]
+
+
+def test_drains_up_sources_down(layout):
+    row = transistor(layout, "device", "pfet_01v8_lvt", 2.0, 0.35, 4)
+    assert row.buses["D"][0] == "top" and row.buses["G"][0] == "top"
+    assert row.buses["S"][0] == "bottom"
+    assert row.regions == ["S", "D", "S", "D", "S"]
+
+
+def test_every_stripe_lands_on_its_own_bus(layout):
+    row = transistor(layout, "device", "nfet_01v8_lvt", 0.42, 0.15, 3)
+    for index, net in enumerate(row.regions):
+        stripe, bus = row.stripes[index], row.buses[net][1]
+        landed = [via for via in row.vias if stripe.x1 <= via.x1 and via.x2 <= stripe.x2 and bus.y1 <= via.y1 and via.y2 <= bus.y2]
+        assert len(landed) == 1, (index, net)
+
+
+def test_shapes_on_grid_after_snapping(layout):
+    row = transistor(layout, "device", "nfet_01v8_lvt", 0.4213, 0.5021, 2)
+    assert row.w == 420 and row.l == 500
+    assert off_grid(row.cell) == []
+
+
+def test_lvt_marker_and_implant_cover_diffusion(layout):
+    row = transistor(layout, "device", "pfet_01v8_lvt", 1.0, 0.5, 2)
+    diff = region(row.cell, "diff")
+    assert (diff - region(row.cell, "lvtn")).is_empty()
+    assert (diff - region(row.cell, "psdm")).is_empty()
+    assert region(row.cell, "nsdm").is_empty()
+
+
+@pytest.mark.parametrize("device, w, l, message", [
+    ("pfet_01v8_lvt", 1.0, 0.3, "at least 0.35"),
+    ("nfet_01v8_lvt", 0.3, 0.5, "W of at least 0.42"),
+    ("nfet_01v8_lvt", 1.0, 0.1, "at least 0.15"),
+    ("nfet_05v0_nvt", 1.0, 0.5, "unknown device"),
+])
+def test_invalid_size_raises(layout, device, w, l, message):
+    with pytest.raises(ValueError, match=message):
+        transistor(layout, "device", device, w, l, 2)
+
+
+@pytest.mark.parametrize("fingers", [0, -1, 1.5])
+def test_invalid_finger_count_raises(layout, fingers):
+    with pytest.raises(ValueError, match="whole number of fingers"):
+        transistor(layout, "device", "nfet_01v8_lvt", 1.0, 0.5, fingers)
+
+
+def test_region_count_must_match(layout):
+    with pytest.raises(ValueError, match="need 3 source and drain nets"):
+        finger_row(layout, "row", "nfet_01v8_lvt", 1.0, 0.5, ["G", "G"], ["S", "D"])
+
+
+def test_two_gate_nets_cannot_share_a_strap(layout):
+    with pytest.raises(ValueError, match="share the top strap"):
+        finger_row(layout, "row", "nfet_01v8_lvt", 1.0, 0.5, ["A", "B"], ["S", "D", "S"], up={"D"})

@@ -1,0 +1,79 @@
+import re
+
+import pytest
+
+from ladcc import tech
+
+# rules that neither kit file states under the manual's name, kept short on purpose
+UNNAMED = {"difftap.8", "difftap.9", "difftap.10", "difftap.11", "licon.9", "licon.15", "lvtn.4b", "ct.1", "via.1a", "via2.1a"}
+
+
+def deck_values():
+    text = tech.drc_deck().read_text()
+    found = {}
+    for name, value in re.findall(r'\.output\("[^"]*", "([a-z0-9_.]+) ?: [^"]*?: ([0-9.]+) ?um', text):
+        found.setdefault(name, set()).add(float(value))
+    return found
+
+
+def magic_values():
+    text = tech.magic_tech().read_text()
+    start = text.index("\ndrc\n")
+    section = text[start:text.index("\nend\n", start)]
+    found = {}
+    for line in re.sub(r"\\\n", " ", section).split("\n"):
+        match = re.search(r'"[^"]*\(([a-z0-9.]+)\)"', line)
+        if not match:
+            continue
+        name = re.sub(r"^met(\d)\.", r"m\1.", match.group(1))
+        head = line[:line.index('"')]
+        scale = 1e6 if head.split()[0] == "area" else 1e3
+        for number in re.findall(r"(?<![\w.*/-])(\d+)(?![\w.])", head):
+            found.setdefault(name, set()).add(round(int(number) / scale, 6))
+    return found
+
+
+def test_rules_match_the_kit_files():
+    deck, magic = deck_values(), magic_values()
+    compared = 0
+    for name, value in tech.RULES.items():
+        stated = deck.get(name, set()) | magic.get(name, set())
+        if name in UNNAMED:
+            assert not stated, f"{name} is stated now, compare it"
+            continue
+        assert value in stated, (name, value, stated)
+        compared += 1
+    assert compared >= 45
+
+
+def test_parsers_see_known_rules():
+    assert 0.14 in deck_values()["m1.2"]
+    assert 0.35 in magic_values()["poly.1b"]
+    assert 0.0561 in magic_values()["li.6"]
+
+
+def test_a_wrong_value_is_caught():
+    deck = deck_values()
+    assert 0.15 not in deck["m1.2"]
+
+
+def test_layers_are_distinct():
+    assert len(set(tech.LAYERS.values())) == len(tech.LAYERS)
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(RuntimeError, match="nokit"):
+        tech.kit_dir("nokit")
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT"):
+        tech.drc_deck()
+
+
+def test_snap():
+    assert tech.snap(0.4213) == 420
+    assert tech.snap(0.4226) == 425
+    assert tech.snap_up(421) == 425
+    assert tech.rule_nm("m1.2") == 140

@@ -1,0 +1,75 @@
+# LADCC
+
+LADCC is a Python library that draws analog layout primitives on SKY130 with `klayout.db`, and the class-AB second-generation current conveyor (CCII) built from them. The conveyor is the baseband transimpedance stage of an inductorless zero-IF DVB-SH receiver, running from a single 1.5 V supply. An 8-bit 20 MS/s SAR ADC from the same primitives follows the conveyor.
+
+Every layout and netlist is generated from source, and the machine's `signoff` command judges the result. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is still on the open list in `signoff/pending`.
+
+## Set-up
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and netlist, then runs the whole sign-off (`signoff run signoff/ladcc.toml`) |
+| `make test` | builds, runs pytest on `tests/`, then runs the whole sign-off. `.ci/run` calls this |
+
+Both create the virtual environment `.venv` from `requirements.txt` on first use. `.ci/run` installs the Debian packages it needs (`make`, `patch`, `rsync`) when they are missing, prints the open list and then runs `make test`.
+
+The machine must provide:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: KLayout and Magic DRC, Magic and netgen LVS, extraction, the specification table over corners and the planted faults |
+| ngspice 45, Magic 8.3, netgen, KLayout | called by `signoff` |
+| `PDK_ROOT` with `sky130A` | the process kit |
+| Python 3.11 | for the virtual environment |
+
+The Python packages are pinned in `requirements.txt` and are only those the project imports so far: `klayout`, `sympy` and `pytest`. `numpy` and the other packages of the statement of work are added when code first imports them.
+
+## Primitives
+
+Each primitive is a function that draws into a `klayout.db` cell. Sizes are given in micrometres and snapped to the 5 nm grid. Layers and rules are in `ladcc/tech.py`, each rule named as in the SKY130 rule manual. `tests/test_tech.py` compares every value with the KLayout deck or Magic's tech file of the kit.
+
+| Primitive | File | Drawing |
+|---|---|---|
+| Transistor row | `ladcc/primitives/mos.py` | nfet_01v8_lvt or pfet_01v8_lvt (L of at least 0.35 um for the pfet), fingers on one diffusion, one poly strap per gate net above or below, a met1 stripe per source or drain region and one met2 bus per net |
+| Guard ring | `ladcc/primitives/guard_ring.py` | closed p-tap ring, or closed n-tap ring on an n-well that fills the ring, contacted up to met1. The ring net of an n-well ring is also its well net |
+| Current mirror | `ladcc/primitives/mirror.py` | M:N units interdigitated as `D B A B D`, where a unit is two fingers around one drain and D is a dummy finger tied to the rail |
+
+A row routes every source and drain region to the bus of its net. Nets listed as going up get buses above the row and the others below. A gate net takes the strap on the side of its bus, so a diode-connected mirror input shares one bus between its gates and drains.
+
+## Test cells
+
+The test cells are built by `python -m ladcc.cells build/gds` and signed off as `[[cell]]` entries of `signoff/ladcc.toml`. Their schematics in `cells/` are written separately from the generators.
+
+| Cell | Contents | Ports |
+|---|---|---|
+| `mirror_n12` | 1:2 nfet_01v8_lvt mirror, W = 2 um and L = 0.5 um per finger, in a p-tap ring | IN, OUT, VSS |
+| `mirror_p21` | 2:1 pfet_01v8_lvt mirror, W = 2 um and L = 0.5 um per finger, in an n-well ring | IN, OUT, VDD |
+
+## Link budget
+
+`python -m ladcc.budget` recomputes in sympy the link budget of "A RF front-end for DVB-SH based on current conveyors" (Section 2, equations 1 to 7 and Table 1) from the inputs in `ladcc/budget.toml`. It exits non-zero when a figure differs from the paper's by more than 0.1 dB, or when an input is missing or unreadable. The exact ADC full-scale power is 3.98 dBm, which the paper rounds to 4 dBm, so the derived gains come out 0.02 dB under the printed ones.
+
+| Figure | Computed | Paper |
+|---|---|---|
+| Dynamic range | 83.05 dB | 83.05 dB |
+| ADC full scale from 1 Vpp | -9.03 dBV, 3.98 dBm | -9 dBV, 4 dBm |
+| ADC noise floor | -66.02 dBm | -66 dBm |
+| Gmax | 46.53 dB | 46.55 dB |
+| Gmin | 27.48 dB | 27.5 dB |
+| Dynamic gain | 19.05 dB | 19.05 dB |
+
+The 1 Vpp full scale sets the output swing of the transimpedance stage to Z from 0.25 V to 1.25 V around 0.75 V, which is 0.5 mA peak into 1 kOhm. `make netlists` writes these as `.param` lines to `build/netlist/swing.spice` for the benches.
+
+## Faults
+
+Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project and must see caught.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| guard ring metal spacing below the rule | `ring_metal_spacing.patch` (a 0.10 um slot in the ring's met1, against 0.14 um for m1.2) | `drc` |
+
+## Open items
+
+`signoff/pending` lists every row, cell and fault of the statement of work that is not met or not built yet. CI prints it. No release is cut while it holds a row.
+
+## CI time
