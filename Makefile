@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 SIGNOFF_FLAGS ?=
 CONFIG = signoff/ladcc.toml
 
-.PHONY: all venv layouts netlists signoff test clean
+.PHONY: all venv layouts netlists signoff test studies clean
 
 all: signoff
 
@@ -27,6 +27,16 @@ signoff: layouts netlists
 test: layouts netlists
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)
+
+# one corner per run, taken from the study deck's placeholders
+studies:
+	mkdir -p build/studies
+	for run in "ss -40" "sf -40" "tt 27"; do \
+		set -- $$run; \
+		sed "s|@PDK_ROOT@|$$PDK_ROOT|; s|@CORNER@|$$1|; s|@TEMP@|$$2|" doc/studies/r2_1_pmos_vgs.spice > build/studies/r2_1_$$1_$$2.spice; \
+		echo "r2_1 $$1 $$2 C"; ngspice -b build/studies/r2_1_$$1_$$2.spice 2>&1 | grep "_v = " || exit 1; \
+	done
+	echo "r2_3"; ngspice -b doc/studies/r2_3_rx_definition.spice 2>&1 | grep "_ohm = "
 
 clean:
 	rm -rf build

@@ -68,7 +68,7 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - The 1 Vpp full scale (Z from 0.25 to 1.25 V, Ix of plus and minus 0.5 mA into 1 kOhm) is only a recorded figure, so a conveyor that clips at half scale passes every binding row. At ss -40 C, mirrors sized for 100 uA at 0.3 uA/um carry 1.5 uA/um at 0.5 mA and need \|Vgs_p\| of about 0.68 V. The native follower is then left 1.5 - 0.68 - 0.75 = 0.07 V where it needs 0.1 V. At Z = 1.25 V the output stack needs 0.48 V and has 0.25 V.
      - high
      - The full swing (Ix of plus and minus 0.5 mA with Z from 0.25 to 1.25 V) is an acceptance condition of the topology study. Iz/Ix over that range is gated by a project test on the extracted netlist at all nine corners. Where no candidate meets it, the shortfall is listed as an open item with the best figure reached.
-     - Not built yet, step 4 (topology study, open row ``unbuilt:topology_study``) and step 6.
+     - The case holds. ``make studies`` runs ``doc/studies/r2_1_pmos_vgs.spice`` on a 333 um pfet_01v8_lvt diode, which needs \|Vgs\| of 0.65 V at ss -40 C and 0.69 V at sf -40 C for 0.5 mA (0.55 and 0.59 V at 100 uA), so the native follower keeps 0.10 V and 0.06 V. The gate itself is not built yet, step 4 (open row ``unbuilt:topology_study``) and step 6.
    * - R2-2
      - Start-up and loop stability are checked only on the schematic before sizing. No binding row detects a reference stuck at zero current, because the operating point finds the conducting state. Nor does one detect an unstable offset loop, because the AC analysis still gives a good Rx.
      - high
@@ -78,6 +78,6 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - The figure ``rx_ohm`` is not defined as a magnitude. With the dominant pole at node A the X impedance at 1 MHz is mostly inductive, Zx = R0/(1 - jT). At ss -40 C with R0 = 335 Ohm and T = 1.6, the real part is 335/3.56 = 94 Ohm and passes, while the magnitude is 335/1.89 = 178 Ohm (reactance 151 Ohm, phase 58 degrees).
      - medium
      - ``rx_ohm`` is the magnitude of Vx/Ix at 1 MHz, in the port bench, the optimiser and the topology study alike.
-     - Not built yet, step 4 (open row ``unbuilt:bench_ports``).
+     - The case holds. ``make studies`` runs ``doc/studies/r2_3_rx_definition.spice``, an ideal integrating loop with R0 = 335 Ohm and unity gain at 1.6 MHz, which gives 94.1 Ohm real part and 177.6 Ohm magnitude at 1 MHz. The port bench is not built yet, step 4 (open row ``unbuilt:bench_ports``).
 
 The reviews found the rest of the plan sound. This includes the CCII+ sign convention of the mirrors, the gate-voltage table (reproduced within 10 mV), the offset scaling with area against the PDK mismatch coefficients and the noise estimate of 11 to 12 pA/rtHz. It also includes the 318 MHz load pole behind the 20 MHz transimpedance row, the loop polarity outside the amplifier's input range, the damped R-L impedance at X, the mismatch models of all three device types, the LVS and DRC faults, and the kT/C and MIM matching arithmetic of the SAR ADC.

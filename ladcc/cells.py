@@ -8,7 +8,7 @@ from ladcc import tech
 from ladcc.primitives import shapes
 from ladcc.primitives.guard_ring import guard_ring
 from ladcc.primitives.mirror import mirror
-from ladcc.primitives.shapes import Box, cut_positions, pin, rect
+from ladcc.primitives.shapes import Box, pin, rect
 
 RING_CLEARANCE = 400
 FRONT_LAYERS = ("diff", "poly", "licon", "npc", "nsdm", "psdm", "lvtn", "li", "mcon", "met1", "via")

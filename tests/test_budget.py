@@ -87,26 +87,19 @@ def test_full_scale_hand_calculation(default):
 # tolerance edges
 
 @pytest.mark.parametrize("name", budget.PAPER_KEYS)
-@pytest.mark.parametrize("offset", [0.11, -0.11])
-def test_check_fails_beyond_tolerance(default, name, offset):
+@pytest.mark.parametrize("offset, fails", [(0.11, True), (-0.11, True), (0.09, False), (-0.09, False)])
+def test_check_tolerance_edges(default, name, offset, fails):
     _, paper = default
     shifted = dict(paper)
     shifted[name] += offset
 
     failures = budget.check(shifted, paper)
 
-    assert len(failures) == 1
-    assert failures[0].startswith(name)
-
-
-@pytest.mark.parametrize("name", budget.PAPER_KEYS)
-@pytest.mark.parametrize("offset", [0.09, -0.09])
-def test_check_passes_within_tolerance(default, name, offset):
-    _, paper = default
-    shifted = dict(paper)
-    shifted[name] += offset
-
-    assert budget.check(shifted, paper) == []
+    if fails:
+        assert len(failures) == 1
+        assert failures[0].startswith(name)
+    else:
+        assert failures == []
 
 
 def test_check_reports_missing_result(default):

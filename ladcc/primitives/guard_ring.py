@@ -28,8 +28,8 @@ def _frame(cell, name, outer, width):
     return [rect(cell, name, side) for side in sides]
 
 
-def _cuts_along(cell, name, outer, width, size, space, corner):
-    # cuts on the ring's centre line, kept clear of the corner cuts so that spacing holds
+def _cuts_along(cell, name, outer, width, size, space):
+    # side columns stop one space short of the corner rows
     inset = (width - size) // 2
     inset -= inset % tech.GRID_NM
     left, right = outer.x1 + inset, outer.x2 - inset - size
@@ -37,7 +37,7 @@ def _cuts_along(cell, name, outer, width, size, space, corner):
     for x in cut_positions(left, right + size, size, space):
         for y in (bottom, top):
             rect(cell, name, Box(x, y, x + size, y + size))
-    for y in cut_positions(bottom + size + corner, top - corner, size, space):
+    for y in cut_positions(bottom + size + space, top - space, size, space):
         for x in (left, right):
             rect(cell, name, Box(x, y, x + size, y + size))
 
@@ -57,11 +57,11 @@ def guard_ring(cell, kind, inner, net):
     implant = "psdm" if kind == "ptap" else "nsdm"
     enclosure = tech.rule_nm("psd.5a")
     _frame(cell, implant, outer.grow(enclosure), TAP_WIDTH + 2 * enclosure)
-    _cuts_along(cell, "licon", outer, TAP_WIDTH, CONTACT, tech.rule_nm("licon.2"), tech.rule_nm("licon.2"))
+    _cuts_along(cell, "licon", outer, TAP_WIDTH, CONTACT, tech.rule_nm("licon.2"))
 
     li_outer = outer.grow(-(TAP_WIDTH - LI_WIDTH) // 2)
     _frame(cell, "li", li_outer, LI_WIDTH)
-    _cuts_along(cell, "mcon", outer, TAP_WIDTH, CONTACT, tech.rule_nm("ct.2"), tech.rule_nm("ct.2"))
+    _cuts_along(cell, "mcon", outer, TAP_WIDTH, CONTACT, tech.rule_nm("ct.2"))
     metal = _frame(cell, "met1", outer, METAL_WIDTH)
 
     well = None

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from ladcc import tech
-from ladcc.primitives.shapes import Box, cut_positions, cuts, rect
+from ladcc.primitives.shapes import Box, cuts, rect
 
 CONTACT = 170
 SOURCE_DRAIN = 290

@@ -68,6 +68,10 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 |---|---|---|
 | guard ring metal spacing below the rule | `ring_metal_spacing.patch` (a 0.10 um slot in the ring's met1, against 0.14 um for m1.2) | `drc` |
 
+## Review studies
+
+`make studies` runs the short decks in `doc/studies/` that check the cases of the design review's second set (R2-1 and R2-3 in `doc/design_review.rst`). They run outside CI and print their figures.
+
 ## Open items
 
 `signoff/pending` lists every row, cell and fault of the statement of work that is not met or not built yet. CI prints it. No release is cut while it holds a row.
