@@ -77,3 +77,17 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 `signoff/pending` lists every row, cell and fault of the statement of work that is not met or not built yet. CI prints it. No release is cut while it holds a row.
 
 ## CI time
+
+CI must finish within 60 minutes on a 2-core machine, and the target is 45. The figures below come from one run of `.ci/run` on a clean clone of commit "Review studies for R2-1 and R2-3", pinned to two cores with `taskset -c 0,1`, with `SIGNOFF_FLAGS="-j 2"` and an empty HOME.
+
+| Step | Seconds |
+|---|---|
+| whole `.ci/run`, wall time | 56 |
+| pytest (119 tests) | 8 |
+| sign-off `drc` | 9.2 |
+| sign-off `lvs` | 1.8 |
+| sign-off `pex` | 3.4 |
+| sign-off `faults` (one fault) | 8.0 |
+| sign-off `lock` and `spec` | 0.1 |
+
+Most of the remaining time is the creation of the virtual environment.
