@@ -6,7 +6,7 @@
 
 iin 0 x dc 0 ac 1
 rzero x n {r0}
-* integrator t(s) = unity / (s/2pi) drives n opposite to x
+* integrator t(s) = 2 pi unity / s, so |t| = 1.6 at 1 mhz, drives n opposite to x
 gloop 0 i x 0 1m
 cloop i 0 {1m / (2 * 3.14159265 * unity)}
 rleak i 0 1e12
