@@ -8,6 +8,7 @@ from ladcc import tech
 from ladcc.primitives import shapes
 from ladcc.primitives.guard_ring import guard_ring
 from ladcc.primitives.mirror import mirror
+from ladcc.primitives.mos import transistor
 from ladcc.primitives.shapes import Box, pin, rect
 
 RING_CLEARANCE = 400
@@ -34,7 +35,8 @@ def ringed(layout, name, block, kind, rail, labels):
     top.insert(kdb.CellInstArray(block.cell.cell_index(), kdb.Trans()))
     content = shapes.bbox(block.cell, FRONT_LAYERS)
     ring = guard_ring(top, kind, content.grow(RING_CLEARANCE), rail)
-    _tie_bus(top, block.buses[rail], ring)
+    if rail in block.buses:
+        _tie_bus(top, block.buses[rail], ring)
     for net in labels:
         side, box = block.buses[net]
         pin(top, "met2", net, Box(box.x1, box.y1, box.x1 + 600, box.y2))
@@ -53,7 +55,29 @@ def mirror_p21(layout):
     return ringed(layout, "mirror_p21", block.row, "nwell", "VDD", ["IN", "OUT"])
 
 
-CELLS = {"mirror_n12": mirror_n12, "mirror_p21": mirror_p21}
+def mirror_ncas(layout):
+    block = mirror(layout, "mirror_ncas_row", "nfet_01v8_lvt", 2.0, 0.5, (1, 1), rail="VSS", cascode="VC")
+    return ringed(layout, "mirror_ncas", block.row, "ptap", "VSS", ["IN", "OUT", "VC"])
+
+
+def native_follower(layout):
+    row = transistor(layout, "native_follower_row", "nfet_03v3_nvt", 5.0, 0.5, 4)
+    return ringed(layout, "native_follower", row, "ptap", "VSS", ["D", "G", "S"])
+
+
+# the ring is the well, so the body follows the source
+def pfet_own_well(layout):
+    row = transistor(layout, "pfet_own_well_row", "pfet_01v8_lvt", 5.0, 0.35, 4)
+    return ringed(layout, "pfet_own_well", row, "nwell", "S", ["D", "G"])
+
+
+CELLS = {
+    "mirror_n12": mirror_n12,
+    "mirror_p21": mirror_p21,
+    "mirror_ncas": mirror_ncas,
+    "native_follower": native_follower,
+    "pfet_own_well": pfet_own_well,
+}
 
 
 def build(name, out_dir):

@@ -16,6 +16,8 @@ LAYERS = {
     "psdm": (94, 20),
     "lvtn": (125, 44),
     "hvi": (75, 20),
+    "hvntm": (125, 20),
+    "lvid": (81, 60),
     "li": (67, 20),
     "li_label": (67, 5),
     "li_pin": (67, 16),
@@ -73,6 +75,12 @@ RULES = {
     "lvtn.1a": 0.38,
     "lvtn.2": 0.38,
     "lvtn.4b": 0.18,
+    "hvi.1": 0.6,
+    "hvi.2a": 0.7,
+    "hvntm.1": 0.7,
+    "hvntm.2": 0.7,
+    "difftap.14": 0.29,
+    "difftap.15a": 0.3,
     "li.1": 0.17,
     "li.3": 0.17,
     "li.5": 0.08,
@@ -102,10 +110,19 @@ RULES = {
     "m3.4": 0.065,
 }
 
+# marker enclosures of diffusion in um, as Magic grows them when it writes GDS
+LVT_MARKERS = {"lvtn": RULES["lvtn.4b"]}
+NATIVE_MARKERS = {"lvtn": RULES["lvtn.4b"], "hvntm": 0.185, "hvi": 0.185, "lvid": 0.1}
+MARKER_WIDTH = {"lvtn": "lvtn.1a", "hvi": "hvi.1", "hvntm": "hvntm.1"}
+
 # model bins of the devices drawn here
 DEVICES = {
-    "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "channel": "n", "min_l": 0.15, "min_w": 0.42},
-    "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "channel": "p", "min_l": 0.35, "min_w": 0.42},
+    "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "channel": "n", "min_l": 0.15, "min_w": 0.42,
+                      "markers": LVT_MARKERS},
+    "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "channel": "p", "min_l": 0.35, "min_w": 0.42,
+                      "markers": LVT_MARKERS},
+    "nfet_03v3_nvt": {"model": "sky130_fd_pr__nfet_03v3_nvt", "channel": "n", "min_l": 0.5, "max_l": 0.9, "min_w": 0.42,
+                      "markers": NATIVE_MARKERS},
 }
 
 

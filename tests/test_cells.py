@@ -9,6 +9,7 @@ from ladcc import cells
 from ladcc.primitives import shapes
 
 ROOT = Path(__file__).resolve().parent.parent
+RINGS = {"mirror_n12": "ptap", "mirror_p21": "nwell", "mirror_ncas": "ptap", "native_follower": "ptap", "pfet_own_well": "nwell"}
 
 
 def ports(name):
@@ -43,7 +44,14 @@ def test_block_sits_inside_its_ring(layout, name):
     content = shapes.bbox(layout.cell(child), cells.FRONT_LAYERS)
     assert ring.inner.x1 < content.x1 and content.x2 < ring.inner.x2
     assert ring.inner.y1 < content.y1 and content.y2 < ring.inner.y2
-    assert ring.kind == ("ptap" if name.startswith("mirror_n") else "nwell")
+    assert ring.kind == RINGS[name]
+
+
+def test_own_well_follows_the_source(layout):
+    top, ring = cells.pfet_own_well(layout)
+    assert ring.kind == "nwell" and ring.net == "S"
+    assert (region(top, "diff") - region(top, "nwell")).is_empty()
+    assert "VDD" not in labels(top, "met1") and "VDD" not in labels(top, "met2")
 
 
 def test_build_writes_gds(tmp_path):

@@ -57,3 +57,35 @@ def test_dummies_tie_to_the_rail_bus(layout):
     assert (piece(0) ^ piece(last)).is_empty()
     assert not (piece(0) ^ piece(1)).is_empty()
     assert (piece(1) ^ piece(last - 1)).is_empty()
+
+
+def test_cascode_units_are_stacked_in_place(layout):
+    row = mirror(layout, "mirror", "nfet_01v8_lvt", 2.0, 0.5, (1, 2), cascode="VC").row
+    assert row.gates[0] == row.gates[-1] == "VSS"
+    units = [row.gates[index:index + 4] for index in range(1, len(row.gates) - 1, 4)]
+    assert units == [["IN", "VC", "VC", "IN"]] * 3
+    assert row.regions.count("MID_IN") == 2 and row.regions.count("MID_OUT") == 4
+    assert row.regions.count("IN") == 1 and row.regions.count("OUT") == 2
+    assert row.buses["VC"][0] == "bottom" and row.buses["IN"][0] == "top"
+    gates = region(row.cell, "poly") & region(row.cell, "diff")
+    assert gates.count() == 4 * 3 + 2
+    assert off_grid(row.cell) == []
+
+
+def test_cascode_strap_leaves_the_dummies_apart(layout):
+    row = mirror(layout, "mirror", "nfet_01v8_lvt", 2.0, 0.5, (1, 1), cascode="VC").row
+    poly = region(row.cell, "poly")
+    last = len(row.gates) - 1
+
+    def piece(index):
+        return poly.interacting(kdb.Region(row.gate_box(index).to_kdb()))
+
+    assert piece(0).count() == piece(last).count() == piece(2).count() == 1
+    assert not piece(0).interacting(piece(2)).count()
+    assert not piece(last).interacting(piece(2)).count()
+    assert (piece(1) ^ piece(4)).is_empty()
+
+
+def test_cascode_needs_distinct_nets(layout):
+    with pytest.raises(ValueError, match="six distinct nets"):
+        mirror(layout, "mirror", "nfet_01v8_lvt", 2.0, 0.5, (1, 1), cascode="VSS")

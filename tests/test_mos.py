@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import off_grid, region
-from ladcc.primitives.mos import SOURCE_DRAIN, finger_row, transistor
+from ladcc.primitives.mos import SOURCE_DRAIN, STRAP_GAP, finger_row, transistor
 
 
 def gates(row):
@@ -70,6 +70,44 @@ def test_region_count_must_match(layout):
         finger_row(layout, "row", "nfet_01v8_lvt", 1.0, 0.5, ["G", "G"], ["S", "D"])
 
 
-def test_two_gate_nets_cannot_share_a_strap(layout):
-    with pytest.raises(ValueError, match="share the top strap"):
+def test_neighbouring_gates_of_two_nets_cannot_share_a_side(layout):
+    with pytest.raises(ValueError, match="side by side on the top strap"):
         finger_row(layout, "row", "nfet_01v8_lvt", 1.0, 0.5, ["A", "B"], ["S", "D", "S"], up={"D"})
+
+
+def test_a_net_split_by_another_gets_a_strap_per_run(layout):
+    gates = ["S", "A", "B", "A", "S"]
+    regions = ["S", "S", "D", "E", "D", "S"]
+    row = finger_row(layout, "row", "nfet_01v8_lvt", 1.0, 0.5, gates, regions, up={"D", "E"}, gate_side={"B": "bottom"})
+    pieces = list(region(row.cell, "poly").each())
+    assert len(pieces) == 4
+    below = [piece for piece in pieces if piece.bbox().bottom <= -STRAP_GAP]
+    assert len(below) == 3
+    assert region(row.cell, "npc").count() == 2
+
+
+def test_native_markers_enclose_the_diffusion(layout):
+    row = transistor(layout, "native", "nfet_03v3_nvt", 0.42, 0.5, 2)
+    diff = region(row.cell, "diff")
+    for marker, enclosure in [("nsdm", 0.125), ("lvtn", 0.18), ("hvntm", 0.185), ("hvi", 0.185), ("lvid", 0.1)]:
+        grown = diff.sized(int(enclosure * 1000))
+        assert (grown - region(row.cell, marker)).is_empty(), marker
+    assert region(row.cell, "psdm").is_empty()
+
+
+def test_lvt_rows_carry_no_thick_oxide(layout):
+    row = transistor(layout, "device", "nfet_01v8_lvt", 1.0, 0.5, 2)
+    for marker in ("hvi", "hvntm", "lvid"):
+        assert region(row.cell, marker).is_empty(), marker
+
+
+@pytest.mark.parametrize("l", [0.5, 0.9])
+def test_native_length_at_the_ends_of_its_bins(layout, l):
+    row = transistor(layout, "native", "nfet_03v3_nvt", 1.0, l, 1)
+    assert row.l == int(l * 1000)
+
+
+@pytest.mark.parametrize("l, message", [(0.45, "at least 0.5"), (0.95, "up to L = 0.9")])
+def test_native_length_outside_its_bins_raises(layout, l, message):
+    with pytest.raises(ValueError, match=message):
+        transistor(layout, "native", "nfet_03v3_nvt", 1.0, l, 1)

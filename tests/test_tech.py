@@ -5,7 +5,7 @@ import pytest
 from ladcc import tech
 
 # rules that neither kit file states under the manual's name, kept short on purpose
-UNNAMED = {"difftap.8", "difftap.9", "difftap.10", "difftap.11", "licon.9", "licon.15", "lvtn.4b", "ct.1", "via.1a", "via2.1a"}
+UNNAMED = {"licon.9", "licon.15", "lvtn.4b", "ct.1", "via.1a", "via2.1a"}
 
 
 def deck_values():
@@ -22,10 +22,10 @@ def magic_values():
     section = text[start:text.index("\nend\n", start)]
     found = {}
     for line in re.sub(r"\\\n", " ", section).split("\n"):
-        match = re.search(r'"[^"]*\(([a-z0-9.]+)\)"', line)
+        match = re.search(r'"[^"]*\(([a-z0-9./]+)\)"', line)
         if not match:
             continue
-        name = re.sub(r"^met(\d)\.", r"m\1.", match.group(1))
+        name = re.sub(r"^met(\d)\.", r"m\1.", match.group(1)).replace("diff/tap.", "difftap.")
         head = line[:line.index('"')]
         scale = 1e6 if head.split()[0] == "area" else 1e3
         for number in re.findall(r"(?<![\w.*/-])(\d+)(?![\w.])", head):
@@ -50,6 +50,7 @@ def test_parsers_see_known_rules():
     assert 0.14 in deck_values()["m1.2"]
     assert 0.35 in magic_values()["poly.1b"]
     assert 0.0561 in magic_values()["li.6"]
+    assert 0.29 in magic_values()["difftap.14"]
 
 
 def test_a_wrong_value_is_caught():

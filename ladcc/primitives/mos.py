@@ -49,6 +49,8 @@ def check_device(device, w, l):
     limits = tech.DEVICES[device]
     if l < limits["min_l"] - 1e-9:
         raise ValueError(f"{device} needs L of at least {limits['min_l']} um, got {l}")
+    if l > limits.get("max_l", l) + 1e-9:
+        raise ValueError(f"{device} has model bins up to L = {limits['max_l']} um, got {l}")
     if w < limits["min_w"] - 1e-9:
         raise ValueError(f"{device} needs W of at least {limits['min_w']} um per finger, got {w}")
 
@@ -65,10 +67,7 @@ def finger_row(layout, name, device, w, l, gates, regions, up=(), gate_side=None
         gate_side.setdefault(net, "top" if net in up or net not in regions else "bottom")
         if net in regions and gate_side[net] != ("top" if net in up else "bottom"):
             raise ValueError(f"gate net {net} shares a bus with its region and must route to the same side")
-    for side in ("top", "bottom"):
-        nets = [net for net in gate_side if gate_side[net] == side]
-        if len(nets) > 1:
-            raise ValueError(f"gate nets {sorted(nets)} would share the {side} strap")
+    runs = _strap_runs(gates, gate_side)
 
     cell = layout.create_cell(name)
     channel = tech.DEVICES[device]["channel"]
@@ -77,10 +76,14 @@ def finger_row(layout, name, device, w, l, gates, regions, up=(), gate_side=None
     diff = Box(0, 0, len(gates) * pitch + SOURCE_DRAIN, width)
     row = Row(cell, device, width, length, list(gates), list(regions), diff)
 
-    # diffusion, implant and threshold marker
+    # diffusion, implant and markers
     rect(cell, "diff", diff)
     rect(cell, "nsdm" if channel == "n" else "psdm", diff.grow(tech.rule_nm("nsd.5a")))
-    rect(cell, "lvtn", diff.grow(tech.rule_nm("lvtn.4b")))
+    for marker, enclosure in tech.DEVICES[device]["markers"].items():
+        box = rect(cell, marker, diff.grow(tech.snap(enclosure)))
+        rule = tech.MARKER_WIDTH.get(marker)
+        if rule and min(box.width, box.height) < tech.rule_nm(rule):
+            raise ValueError(f"{marker} over {name} is narrower than {rule}")
 
     # buses, nearest first
     sides = {"top": [], "bottom": []}
@@ -128,9 +131,12 @@ def finger_row(layout, name, device, w, l, gates, regions, up=(), gate_side=None
         else:
             y1 = -STRAP_GAP
         rect(cell, "poly", Box(gate.x1, y1, gate.x2, y2))
-    for net, side in gate_side.items():
-        members = [index for index, gate_net in enumerate(gates) if gate_net == net]
-        _strap(cell, row, members, side, row.buses[net])
+    for side, side_runs in runs.items():
+        for position, (net, members) in enumerate(side_runs):
+            reach = (position == 0, position == len(side_runs) - 1)
+            _strap(cell, row, members, side, row.buses[net], reach)
+        if side_runs:
+            _strap_implant(cell, row, side, side_runs)
 
     # buses reach every via dropped on them
     for net, (side, bus) in row.buses.items():
@@ -155,37 +161,35 @@ def _drop_to_bus(cell, row, stripe, bus):
     return rect(cell, "met1", stripe)
 
 
-def _strap(cell, row, members, side, bus):
+def _strap(cell, row, members, side, bus, reach=(True, True)):
     width = row.w
     if side == "top":
         poly = (width + STRAP_GAP, width + STRAP_GAP + STRAP_HEIGHT)
     else:
         poly = (-STRAP_GAP - STRAP_HEIGHT, -STRAP_GAP)
-    contact_y = poly[0] + STRAP_CONTACT if side == "top" else poly[1] - STRAP_CONTACT - CONTACT
+    contact_y = _contact_y(row, side)
 
     licons = []
     for index in members:
-        gate = row.gate_box(index)
-        x = (gate.x1 + gate.x2) // 2 - CONTACT // 2
-        x -= x % tech.GRID_NM
+        x = _contact_x(row, index)
         licons.append(rect(cell, "licon", Box(x, contact_y, x + CONTACT, contact_y + CONTACT)))
     first, last = row.gate_box(members[0]), row.gate_box(members[-1])
     enclosure = tech.rule_nm("licon.8")
     span = (min(first.x1, licons[0].x1 - enclosure), max(last.x2, licons[-1].x2 + enclosure))
-    rect(cell, "npc", Box(licons[0].x1, contact_y, licons[-1].x2, contact_y + CONTACT).grow(tech.rule_nm("licon.15")))
     edge = tech.rule_nm("li.5")
     li = Box(licons[0].x1 - edge, contact_y, licons[-1].x2 + edge, contact_y + CONTACT)
     crossing = [stripe for stripe in row.stripes.values() if (stripe.y2 > li.y2 if side == "top" else stripe.y1 < li.y1)]
     free = _free(li, crossing)
 
-    # a row too dense for a pad carries its strap out past both ends
-    if not free:
-        reach = row.diff.x2 - row.diff.x1
-        span = (min(span[0], row.diff.x1 - STRAP_REACH), max(span[1], row.diff.x2 + STRAP_REACH))
-        li = Box(span[0], li.y1, span[1], li.y2)
+    # a run too dense for a pad carries its strap out past the row's free ends
+    if not free and any(reach):
+        left = row.diff.x1 - STRAP_REACH if reach[0] else span[0]
+        right = row.diff.x2 + STRAP_REACH if reach[1] else span[1]
+        span = (min(span[0], left), max(span[1], right))
+        li = Box(min(li.x1, left), li.y1, max(li.x2, right), li.y2)
         free = _free(li, crossing)
-        if not free:
-            raise ValueError(f"no room for a gate contact on the {side} strap of {row.cell.name} ({reach} nm row)")
+    if not free:
+        raise ValueError(f"no room for a gate contact on the {side} strap of {row.cell.name} (gates {members[0]} to {members[-1]})")
     rect(cell, "poly", Box(span[0], poly[0], span[1], poly[1]))
     rect(cell, "li", li)
 
@@ -202,6 +206,41 @@ def _strap(cell, row, members, side, bus):
         _drop_to_bus(cell, row, pad, bus)
         pads += 1
     return pads
+
+
+def _strap_runs(gates, gate_side):
+    """Runs of same-net gates on each side. A net split by another net on its side gets one strap per run."""
+    runs = {"top": [], "bottom": []}
+    for index, net in enumerate(gates):
+        side_runs = runs[gate_side[net]]
+        if side_runs and side_runs[-1][0] == net:
+            side_runs[-1][1].append(index)
+        else:
+            side_runs.append((net, [index]))
+    for side, side_runs in runs.items():
+        for (first, left), (second, right) in zip(side_runs, side_runs[1:]):
+            if right[0] - left[-1] < 2:
+                raise ValueError(f"gate nets {first} and {second} sit side by side on the {side} strap")
+    return runs
+
+
+def _contact_y(row, side):
+    if side == "top":
+        return row.w + STRAP_GAP + STRAP_CONTACT
+    return -STRAP_GAP - STRAP_CONTACT - CONTACT
+
+
+def _contact_x(row, index):
+    gate = row.gate_box(index)
+    x = (gate.x1 + gate.x2) // 2 - CONTACT // 2
+    return x - x % tech.GRID_NM
+
+
+def _strap_implant(cell, row, side, side_runs):
+    # one npc box per side, so the straps of neighbouring runs never leave an npc gap
+    contact_y = _contact_y(row, side)
+    box = Box(_contact_x(row, side_runs[0][1][0]), contact_y, _contact_x(row, side_runs[-1][1][-1]) + CONTACT, contact_y + CONTACT)
+    rect(cell, "npc", box.grow(tech.rule_nm("licon.15")))
 
 
 def _free(li, crossing):
