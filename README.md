@@ -30,11 +30,13 @@ Each primitive is a function that draws into a `klayout.db` cell. Sizes are give
 
 | Primitive | File | Drawing |
 |---|---|---|
-| Transistor row | `ladcc/primitives/mos.py` | nfet_01v8_lvt or pfet_01v8_lvt (L of at least 0.35 um for the pfet), fingers on one diffusion, one poly strap per gate net above or below, a met1 stripe per source or drain region and one met2 bus per net |
-| Guard ring | `ladcc/primitives/guard_ring.py` | closed p-tap ring, or closed n-tap ring on an n-well that fills the ring, contacted up to met1. The ring net of an n-well ring is also its well net |
-| Current mirror | `ladcc/primitives/mirror.py` | M:N units interdigitated as `D B A B D`, where a unit is two fingers around one drain and D is a dummy finger tied to the rail |
+| Transistor row | `ladcc/primitives/mos.py` | nfet_01v8_lvt, pfet_01v8_lvt (L of at least 0.35 um) or the native nfet_03v3_nvt (L from 0.5 to 0.9 um), fingers on one diffusion, poly straps above or below, a met1 stripe per source or drain region and one met2 bus per net |
+| Guard ring | `ladcc/primitives/guard_ring.py` | closed p-tap ring, or closed n-tap ring on an n-well that fills the ring, contacted up to met1. The ring net of an n-well ring is also its well net, which may be a device's source |
+| Current mirror | `ladcc/primitives/mirror.py` | M:N units interdigitated as `D B A B D`, where a unit is two fingers around one drain and D is a dummy finger tied to the rail. With a cascode, each unit is stacked in place as mirror, cascode, cascode, mirror on one diffusion |
 
-A row routes every source and drain region to the bus of its net. Nets listed as going up get buses above the row and the others below. A gate net takes the strap on the side of its bus, so a diode-connected mirror input shares one bus between its gates and drains.
+A row routes every source and drain region to the bus of its net. Nets listed as going up get buses above the row and the others below. A gate net takes the strap on the side of its bus, so a diode-connected mirror input shares one bus between its gates and drains. Gates of one net that another net on the same side splits get a strap per run, which is how the end dummies of a cascoded mirror stay on the rail while the cascode gates strap between them. Two different gate nets on neighbouring fingers of one side are refused.
+
+The native device is drawn with the thick-oxide marker (hvi), the tip implant (hvntm), the native marker (81/60) and lvtn around its diffusion, at the enclosures that Magic uses when it writes these layers (0.185, 0.185, 0.1 and 0.18 um). The kit's continuous model of nfet_03v3_nvt covers W of 0.42 um and up and L from 0.5 to 0.908 um, so the generator refuses lengths outside 0.5 to 0.9 um.
 
 ## Test cells
 
@@ -44,6 +46,9 @@ The test cells are built by `python -m ladcc.cells build/gds` and signed off as 
 |---|---|---|
 | `mirror_n12` | 1:2 nfet_01v8_lvt mirror, W = 2 um and L = 0.5 um per finger, in a p-tap ring | IN, OUT, VSS |
 | `mirror_p21` | 2:1 pfet_01v8_lvt mirror, W = 2 um and L = 0.5 um per finger, in an n-well ring | IN, OUT, VDD |
+| `mirror_ncas` | 1:1 nfet_01v8_lvt mirror with stacked cascodes, W = 2 um and L = 0.5 um per finger, in a p-tap ring | IN, OUT, VC, VSS |
+| `native_follower` | nfet_03v3_nvt, 4 fingers of W = 5 um and L = 0.5 um, in a p-tap ring | D, G, S, VSS |
+| `pfet_own_well` | pfet_01v8_lvt, 4 fingers of W = 5 um and L = 0.35 um, in an n-well ring on its source | D, G, S |
 
 ## Link budget
 
