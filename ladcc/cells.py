@@ -6,6 +6,7 @@ import klayout.db as kdb
 
 from ladcc import tech
 from ladcc.primitives import shapes
+from ladcc.primitives.diff_pair import diff_pair
 from ladcc.primitives.guard_ring import guard_ring
 from ladcc.primitives.mirror import mirror
 from ladcc.primitives.mos import transistor
@@ -71,12 +72,24 @@ def pfet_own_well(layout):
     return ringed(layout, "pfet_own_well", row, "nwell", "S", ["D", "G"])
 
 
+def pair_p50(layout):
+    block = diff_pair(layout, "pair_p50_pair", "pfet_01v8_lvt", 6.25, 1.0, 4, pattern="ABBA")
+    return ringed(layout, "pair_p50", block, "nwell", "VDD", ["GA", "GB", "DA", "DB", "S"])
+
+
+def pair_n2d(layout):
+    block = diff_pair(layout, "pair_n2d_pair", "nfet_01v8_lvt", 5.0, 0.5, 4, pattern="AB/BA")
+    return ringed(layout, "pair_n2d", block, "ptap", "VSS", ["GA", "GB", "DA", "DB", "S"])
+
+
 CELLS = {
     "mirror_n12": mirror_n12,
     "mirror_p21": mirror_p21,
     "mirror_ncas": mirror_ncas,
     "native_follower": native_follower,
     "pfet_own_well": pfet_own_well,
+    "pair_p50": pair_p50,
+    "pair_n2d": pair_n2d,
 }
 
 

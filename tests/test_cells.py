@@ -9,7 +9,8 @@ from ladcc import cells
 from ladcc.primitives import shapes
 
 ROOT = Path(__file__).resolve().parent.parent
-RINGS = {"mirror_n12": "ptap", "mirror_p21": "nwell", "mirror_ncas": "ptap", "native_follower": "ptap", "pfet_own_well": "nwell"}
+RINGS = {"mirror_n12": "ptap", "mirror_p21": "nwell", "mirror_ncas": "ptap", "native_follower": "ptap", "pfet_own_well": "nwell",
+         "pair_p50": "nwell", "pair_n2d": "ptap"}
 
 
 def ports(name):

@@ -33,8 +33,11 @@ Each primitive is a function that draws into a `klayout.db` cell. Sizes are give
 | Transistor row | `ladcc/primitives/mos.py` | nfet_01v8_lvt or pfet_01v8_lvt (L of at least 0.35 um for the pfet), fingers on one diffusion, one poly strap per gate net above or below, a met1 stripe per source or drain region and one met2 bus per net |
 | Guard ring | `ladcc/primitives/guard_ring.py` | closed p-tap ring, or closed n-tap ring on an n-well that fills the ring, contacted up to met1. The ring net of an n-well ring is also its well net |
 | Current mirror | `ladcc/primitives/mirror.py` | M:N units interdigitated as `D B A B D`, where a unit is two fingers around one drain and D is a dummy finger tied to the rail |
+| Differential pair | `ladcc/primitives/diff_pair.py` | nfet_01v8_lvt or pfet_01v8_lvt pair with a shared source and its units in common-centroid order, either `ABBA` repeated in one row or `AB/BA` in two rows joined by met3 straps. Each row ends in a dummy finger on the source, and each device needs an even number of units |
 
 A row routes every source and drain region to the bus of its net. Nets listed as going up get buses above the row and the others below. A gate net takes the strap on the side of its bus, so a diode-connected mirror input shares one bus between its gates and drains.
+
+In a pair, gate A straps above its row and gate B below. A dummy next to a B unit would then face B's strap, so it straps above onto a bus of its own, and a met3 strap ties that bus to the source.
 
 ## Test cells
 
@@ -44,6 +47,8 @@ The test cells are built by `python -m ladcc.cells build/gds` and signed off as 
 |---|---|---|
 | `mirror_n12` | 1:2 nfet_01v8_lvt mirror, W = 2 um and L = 0.5 um per finger, in a p-tap ring | IN, OUT, VSS |
 | `mirror_p21` | 2:1 pfet_01v8_lvt mirror, W = 2 um and L = 0.5 um per finger, in an n-well ring | IN, OUT, VDD |
+| `pair_p50` | pfet_01v8_lvt pair in `ABBAABBA` order, W = 6.25 um and L = 1 um per finger, 50 um2 of gate per device, in an n-well ring on VDD | GA, GB, DA, DB, S, VDD |
+| `pair_n2d` | nfet_01v8_lvt pair in `ABBA` over `BAAB` order, W = 5 um and L = 0.5 um per finger, 20 um2 of gate per device, in a p-tap ring | GA, GB, DA, DB, S, VSS |
 
 ## Link budget
 
