@@ -33,10 +33,13 @@ Each primitive is a function that draws into a `klayout.db` cell. Sizes are give
 | Transistor row | `ladcc/primitives/mos.py` | nfet_01v8_lvt, pfet_01v8_lvt (L of at least 0.35 um) or the native nfet_03v3_nvt (L from 0.5 to 0.9 um), fingers on one diffusion, poly straps above or below, a met1 stripe per source or drain region and one met2 bus per net |
 | Guard ring | `ladcc/primitives/guard_ring.py` | closed p-tap ring, or closed n-tap ring on an n-well that fills the ring, contacted up to met1. The ring net of an n-well ring is also its well net, which may be a device's source |
 | Current mirror | `ladcc/primitives/mirror.py` | M:N units interdigitated as `D B A B D`, where a unit is two fingers around one drain and D is a dummy finger tied to the rail. With a cascode, each unit is stacked in place as mirror, cascode, cascode, mirror on one diffusion |
+| Differential pair | `ladcc/primitives/diff_pair.py` | nfet_01v8_lvt or pfet_01v8_lvt pair with a shared source and its units in common-centroid order, either `ABBA` repeated in one row or `AB/BA` in two rows joined by met3 straps. Each row ends in a dummy finger on the source, and each device needs an even number of units |
 
 A row routes every source and drain region to the bus of its net. Nets listed as going up get buses above the row and the others below. A gate net takes the strap on the side of its bus, so a diode-connected mirror input shares one bus between its gates and drains. Gates of one net that another net on the same side splits get a strap per run, which is how the end dummies of a cascoded mirror stay on the rail while the cascode gates strap between them. Two different gate nets on neighbouring fingers of one side are refused.
 
 The native device is drawn with the thick-oxide marker (hvi), the tip implant (hvntm), the native marker (81/60) and lvtn around its diffusion, at the enclosures that Magic uses when it writes these layers (0.185, 0.185, 0.1 and 0.18 um). The kit's continuous model of nfet_03v3_nvt covers W of 0.42 um and up and L from 0.5 to 0.908 um, so the generator refuses lengths outside 0.5 to 0.9 um.
+
+In a pair, gate A straps above its row and gate B below. A dummy next to a B unit would then face B's strap, so it straps above onto a bus of its own, and a met3 strap ties that bus to the source.
 
 ## Test cells
 
@@ -49,6 +52,8 @@ The test cells are built by `python -m ladcc.cells build/gds` and signed off as 
 | `mirror_ncas` | 1:1 nfet_01v8_lvt mirror with stacked cascodes, W = 2 um and L = 0.5 um per finger, in a p-tap ring | IN, OUT, VC, VSS |
 | `native_follower` | nfet_03v3_nvt, 4 fingers of W = 5 um and L = 0.5 um, in a p-tap ring | D, G, S, VSS |
 | `pfet_own_well` | pfet_01v8_lvt, 4 fingers of W = 5 um and L = 0.35 um, in an n-well ring on its source | D, G, S |
+| `pair_p50` | pfet_01v8_lvt pair in `ABBAABBA` order, W = 6.25 um and L = 1 um per finger, 50 um2 of gate per device, in an n-well ring on VDD | GA, GB, DA, DB, S, VDD |
+| `pair_n2d` | nfet_01v8_lvt pair in `ABBA` over `BAAB` order, W = 5 um and L = 0.5 um per finger, 20 um2 of gate per device, in a p-tap ring | GA, GB, DA, DB, S, VSS |
 
 ## Link budget
 
