@@ -8,6 +8,7 @@ from ladcc import tech
 from ladcc.primitives import shapes
 from ladcc.primitives.guard_ring import guard_ring
 from ladcc.primitives.mirror import mirror
+from ladcc.primitives.resistor import resistor
 from ladcc.primitives.shapes import Box, pin, rect
 
 RING_CLEARANCE = 400
@@ -28,12 +29,12 @@ def _tie_bus(cell, bus, ring):
             raise ValueError("no via fits between the rail bus and the ring")
 
 
-def ringed(layout, name, block, kind, rail, labels):
+def ringed(layout, name, block, kind, rail, labels, clearance=RING_CLEARANCE):
     """Top cell with `block` inside a guard ring on `rail`, and its buses labelled as ports."""
     top = layout.create_cell(name)
     top.insert(kdb.CellInstArray(block.cell.cell_index(), kdb.Trans()))
     content = shapes.bbox(block.cell, FRONT_LAYERS)
-    ring = guard_ring(top, kind, content.grow(RING_CLEARANCE), rail)
+    ring = guard_ring(top, kind, content.grow(clearance), rail)
     _tie_bus(top, block.buses[rail], ring)
     for net in labels:
         side, box = block.buses[net]
@@ -53,7 +54,18 @@ def mirror_p21(layout):
     return ringed(layout, "mirror_p21", block.row, "nwell", "VDD", ["IN", "OUT"])
 
 
-CELLS = {"mirror_n12": mirror_n12, "mirror_p21": mirror_p21}
+RES_XHIGH70 = {"w": 0.69, "l": 5.58, "segments": 4}
+
+
+def res_xhigh70(layout):
+    block = resistor(layout, "res_xhigh70_array", **RES_XHIGH70, ends=("A", "B"), dummy="VSS")
+
+    # the ring's psdm must keep psdm.1 from the resistor's own
+    clearance = tech.rule_nm("psdm.1") + tech.rule_nm("psd.5a")
+    return ringed(layout, "res_xhigh70", block, "ptap", "VSS", ["A", "B"], clearance=clearance)
+
+
+CELLS = {"mirror_n12": mirror_n12, "mirror_p21": mirror_p21, "res_xhigh70": res_xhigh70}
 
 
 def build(name, out_dir):

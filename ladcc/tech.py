@@ -10,6 +10,8 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "poly_res": (66, 13),
+    "urpm": (79, 20),
     "licon": (66, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
@@ -100,12 +102,25 @@ RULES = {
     "m3.1": 0.3,
     "m3.2": 0.3,
     "m3.4": 0.065,
+    "poly.9": 0.48,
+    "licon.1b": 0.19,
+    "licon.1c": 2.0,
+    "licon.2c": 0.51,
+    "urpm.1a": 1.27,
+    "rpm.3": 0.2,
+    "rpm.4": 0.11,
+    "rpm.5": 0.095,
 }
 
 # model bins of the devices drawn here
 DEVICES = {
     "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "channel": "n", "min_l": 0.15, "min_w": 0.42},
     "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "channel": "p", "min_l": 0.35, "min_w": 0.42},
+}
+
+# poly resistors, with the widths that Magic extracts and the shortest body that the kit's generator draws
+RESISTORS = {
+    "res_xhigh_po": {"model": "sky130_fd_pr__res_xhigh_po", "widths": (0.35, 0.69, 1.41, 2.85, 5.73), "min_l": 0.5},
 }
 
 

@@ -43,7 +43,7 @@ def test_block_sits_inside_its_ring(layout, name):
     content = shapes.bbox(layout.cell(child), cells.FRONT_LAYERS)
     assert ring.inner.x1 < content.x1 and content.x2 < ring.inner.x2
     assert ring.inner.y1 < content.y1 and content.y2 < ring.inner.y2
-    assert ring.kind == ("ptap" if name.startswith("mirror_n") else "nwell")
+    assert ring.kind == {"VSS": "ptap", "VDD": "nwell"}[ring.net]
 
 
 def test_build_writes_gds(tmp_path):

@@ -5,7 +5,8 @@ import pytest
 from ladcc import tech
 
 # rules that neither kit file states under the manual's name, kept short on purpose
-UNNAMED = {"difftap.8", "difftap.9", "difftap.10", "difftap.11", "licon.9", "licon.15", "lvtn.4b", "ct.1", "via.1a", "via2.1a"}
+UNNAMED = {"difftap.8", "difftap.9", "difftap.10", "difftap.11", "licon.9", "licon.15", "lvtn.4b", "ct.1", "via.1a", "via2.1a",
+           "licon.1b", "licon.2c", "rpm.3", "rpm.4", "rpm.5"}
 
 
 def deck_values():
@@ -30,6 +31,10 @@ def magic_values():
         scale = 1e6 if head.split()[0] == "area" else 1e3
         for number in re.findall(r"(?<![\w.*/-])(\d+)(?![\w.])", head):
             found.setdefault(name, set()).add(round(int(number) / scale, 6))
+
+        # some rules give their value only in the message, such as licon.1c under an area check
+        for number in re.findall(r"< ?([0-9.]+) ?um\b", line[line.index('"'):]):
+            found.setdefault(name, set()).add(float(number))
     return found
 
 
@@ -50,6 +55,7 @@ def test_parsers_see_known_rules():
     assert 0.14 in deck_values()["m1.2"]
     assert 0.35 in magic_values()["poly.1b"]
     assert 0.0561 in magic_values()["li.6"]
+    assert 2.0 in magic_values()["licon.1c"]
 
 
 def test_a_wrong_value_is_caught():

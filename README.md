@@ -33,8 +33,11 @@ Each primitive is a function that draws into a `klayout.db` cell. Sizes are give
 | Transistor row | `ladcc/primitives/mos.py` | nfet_01v8_lvt or pfet_01v8_lvt (L of at least 0.35 um for the pfet), fingers on one diffusion, one poly strap per gate net above or below, a met1 stripe per source or drain region and one met2 bus per net |
 | Guard ring | `ladcc/primitives/guard_ring.py` | closed p-tap ring, or closed n-tap ring on an n-well that fills the ring, contacted up to met1. The ring net of an n-well ring is also its well net |
 | Current mirror | `ladcc/primitives/mirror.py` | M:N units interdigitated as `D B A B D`, where a unit is two fingers around one drain and D is a dummy finger tied to the rail |
+| Poly resistor | `ladcc/primitives/resistor.py` | res_xhigh_po bars of equal length in one of the widths that Magic extracts (0.35, 0.69, 1.41, 2.85 or 5.73 um), joined in series at alternate ends in li, with a shorted dummy bar on the ring net at each side. The ends and the dummy net each get a met2 bus |
 
 A row routes every source and drain region to the bus of its net. Nets listed as going up get buses above the row and the others below. A gate net takes the strap on the side of its bus, so a diode-connected mirror input shares one bus between its gates and drains.
+
+The length given to the resistor is the POLYRES length of one bar, which is the l that Magic extracts. Each bar carries a 2 um contact slot at both ends, outside that length.
 
 ## Test cells
 
@@ -44,6 +47,17 @@ The test cells are built by `python -m ladcc.cells build/gds` and signed off as 
 |---|---|---|
 | `mirror_n12` | 1:2 nfet_01v8_lvt mirror, W = 2 um and L = 0.5 um per finger, in a p-tap ring | IN, OUT, VSS |
 | `mirror_p21` | 2:1 pfet_01v8_lvt mirror, W = 2 um and L = 0.5 um per finger, in an n-well ring | IN, OUT, VDD |
+| `res_xhigh70` | four res_xhigh_po segments of 0.69 by 5.58 um in series, about 70 kOhm at tt, with a dummy bar at each side, in a p-tap ring | A, B, VSS |
+
+Sign-off does not compare resistor bodies, so `python -m ladcc.checks.resistance` checks the value of `res_xhigh70`. It runs `signoff extract`, simulates the extracted netlist in ngspice at tt and 27 C with 0.1 V between A and B (B and VSS grounded), and compares A-B resistance with a hand calculation from the kit's model equations for the drawn segments. The two must agree within 5 %. The hand calculation evaluates the expressions of `sky130_fd_pr__res_xhigh_po` in the kit's model files, at the model's nominal temperature and without the voltage coefficient.
+
+| Figure | Value |
+|---|---|
+| extracted, tt, 27 C | 70777.5 Ohm |
+| hand calculation | 70399.7 Ohm |
+| difference | +0.54 % |
+
+Most of the difference is wiring, about 325 Ohm in the li joints between segments and 55 Ohm in the two end connections.
 
 ## Link budget
 
