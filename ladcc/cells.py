@@ -10,6 +10,7 @@ from ladcc.primitives.diff_pair import diff_pair
 from ladcc.primitives.guard_ring import guard_ring
 from ladcc.primitives.mirror import mirror
 from ladcc.primitives.mos import transistor
+from ladcc.primitives.resistor import resistor
 from ladcc.primitives.shapes import Box, pin, rect
 
 RING_CLEARANCE = 400
@@ -30,12 +31,12 @@ def _tie_bus(cell, bus, ring):
             raise ValueError("no via fits between the rail bus and the ring")
 
 
-def ringed(layout, name, block, kind, rail, labels):
+def ringed(layout, name, block, kind, rail, labels, clearance=RING_CLEARANCE):
     """Top cell with `block` inside a guard ring on `rail`, and its buses labelled as ports."""
     top = layout.create_cell(name)
     top.insert(kdb.CellInstArray(block.cell.cell_index(), kdb.Trans()))
     content = shapes.bbox(block.cell, FRONT_LAYERS)
-    ring = guard_ring(top, kind, content.grow(RING_CLEARANCE), rail)
+    ring = guard_ring(top, kind, content.grow(clearance), rail)
     if rail in block.buses:
         _tie_bus(top, block.buses[rail], ring)
     for net in labels:
@@ -82,6 +83,17 @@ def pair_n2d(layout):
     return ringed(layout, "pair_n2d", block, "ptap", "VSS", ["GA", "GB", "DA", "DB", "S"])
 
 
+RES_XHIGH70 = {"w": 0.69, "l": 5.58, "segments": 4}
+
+
+def res_xhigh70(layout):
+    block = resistor(layout, "res_xhigh70_array", **RES_XHIGH70, ends=("A", "B"), dummy="VSS")
+
+    # the ring's psdm must keep psdm.1 from the resistor's own
+    clearance = tech.rule_nm("psdm.1") + tech.rule_nm("psd.5a")
+    return ringed(layout, "res_xhigh70", block, "ptap", "VSS", ["A", "B"], clearance=clearance)
+
+
 CELLS = {
     "mirror_n12": mirror_n12,
     "mirror_p21": mirror_p21,
@@ -90,6 +102,7 @@ CELLS = {
     "pfet_own_well": pfet_own_well,
     "pair_p50": pair_p50,
     "pair_n2d": pair_n2d,
+    "res_xhigh70": res_xhigh70,
 }
 
 

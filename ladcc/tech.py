@@ -10,6 +10,8 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "poly_res": (66, 13),
+    "urpm": (79, 20),
     "licon": (66, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
@@ -108,6 +110,14 @@ RULES = {
     "m3.1": 0.3,
     "m3.2": 0.3,
     "m3.4": 0.065,
+    "poly.9": 0.48,
+    "licon.1b": 0.19,
+    "licon.1c": 2.0,
+    "licon.2c": 0.51,
+    "urpm.1a": 1.27,
+    "rpm.3": 0.2,
+    "rpm.4": 0.11,
+    "rpm.5": 0.095,
 }
 
 # marker enclosures of diffusion in um, as Magic grows them when it writes GDS
@@ -123,6 +133,11 @@ DEVICES = {
                       "markers": LVT_MARKERS},
     "nfet_03v3_nvt": {"model": "sky130_fd_pr__nfet_03v3_nvt", "channel": "n", "min_l": 0.5, "max_l": 0.9, "min_w": 0.42,
                       "markers": NATIVE_MARKERS},
+}
+
+# poly resistors, with the widths that Magic extracts and the shortest body that the kit's generator draws
+RESISTORS = {
+    "res_xhigh_po": {"model": "sky130_fd_pr__res_xhigh_po", "widths": (0.35, 0.69, 1.41, 2.85, 5.73), "min_l": 0.5},
 }
 
 

@@ -34,12 +34,15 @@ Each primitive is a function that draws into a `klayout.db` cell. Sizes are give
 | Guard ring | `ladcc/primitives/guard_ring.py` | closed p-tap ring, or closed n-tap ring on an n-well that fills the ring, contacted up to met1. The ring net of an n-well ring is also its well net, which may be a device's source |
 | Current mirror | `ladcc/primitives/mirror.py` | M:N units interdigitated as `D B A B D`, where a unit is two fingers around one drain and D is a dummy finger tied to the rail. With a cascode, each unit is stacked in place as mirror, cascode, cascode, mirror on one diffusion |
 | Differential pair | `ladcc/primitives/diff_pair.py` | nfet_01v8_lvt or pfet_01v8_lvt pair with a shared source and its units in common-centroid order, either `ABBA` repeated in one row or `AB/BA` in two rows joined by met3 straps. Each row ends in a dummy finger on the source, and each device needs an even number of units |
+| Poly resistor | `ladcc/primitives/resistor.py` | res_xhigh_po bars of equal length in one of the widths that Magic extracts (0.35, 0.69, 1.41, 2.85 or 5.73 um), joined in series at alternate ends in li, with a shorted dummy bar on the ring net at each side. The ends and the dummy net each get a met2 bus |
 
 A row routes every source and drain region to the bus of its net. Nets listed as going up get buses above the row and the others below. A gate net takes the strap on the side of its bus, so a diode-connected mirror input shares one bus between its gates and drains. Gates of one net that another net on the same side splits get a strap per run, which is how the end dummies of a cascoded mirror stay on the rail while the cascode gates strap between them. Two different gate nets on neighbouring fingers of one side are refused.
 
 The native device is drawn with the thick-oxide marker (hvi), the tip implant (hvntm), the native marker (81/60) and lvtn around its diffusion, at the enclosures that Magic uses when it writes these layers (0.185, 0.185, 0.1 and 0.18 um). The kit's continuous model of nfet_03v3_nvt covers W of 0.42 um and up and L from 0.5 to 0.908 um, so the generator refuses lengths outside 0.5 to 0.9 um.
 
 In a pair, gate A straps above its row and gate B below. A dummy next to a B unit would then face B's strap, so it straps above onto a bus of its own, and a met3 strap ties that bus to the source.
+
+The length given to the resistor is the POLYRES length of one bar, which is the l that Magic extracts. Each bar carries a 2 um contact slot at both ends, outside that length.
 
 ## Test cells
 
@@ -54,6 +57,17 @@ The test cells are built by `python -m ladcc.cells build/gds` and signed off as 
 | `pfet_own_well` | pfet_01v8_lvt, 4 fingers of W = 5 um and L = 0.35 um, in an n-well ring on its source | D, G, S |
 | `pair_p50` | pfet_01v8_lvt pair in `ABBAABBA` order, W = 6.25 um and L = 1 um per finger, 50 um2 of gate per device, in an n-well ring on VDD | GA, GB, DA, DB, S, VDD |
 | `pair_n2d` | nfet_01v8_lvt pair in `ABBA` over `BAAB` order, W = 5 um and L = 0.5 um per finger, 20 um2 of gate per device, in a p-tap ring | GA, GB, DA, DB, S, VSS |
+| `res_xhigh70` | four res_xhigh_po segments of 0.69 by 5.58 um in series, about 70 kOhm at tt, with a dummy bar at each side, in a p-tap ring | A, B, VSS |
+
+Sign-off does not compare resistor bodies, so `python -m ladcc.checks.resistance` checks the value of `res_xhigh70`. It runs `signoff extract`, simulates the extracted netlist in ngspice at tt and 27 C with 0.1 V between A and B (B and VSS grounded), and compares A-B resistance with a hand calculation from the kit's model equations for the drawn segments. The two must agree within 5 %. The hand calculation evaluates the expressions of `sky130_fd_pr__res_xhigh_po` in the kit's model files, at the model's nominal temperature and without the voltage coefficient.
+
+| Figure | Value |
+|---|---|
+| extracted, tt, 27 C | 70777.5 Ohm |
+| hand calculation | 70399.7 Ohm |
+| difference | +0.54 % |
+
+Most of the difference is wiring, about 325 Ohm in the li joints between segments and 55 Ohm in the two end connections.
 
 ## Link budget
 
