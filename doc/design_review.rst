@@ -3,7 +3,9 @@ Design review
 
 The plan in "LADCC architecture" was reviewed before any design work, from nothing but the statement of work, the locked specification and the plan itself. Every finding (DR-1 to DR-10) is kept only with a failing case worked through the plan at its worst corner, and the plan was changed as the fix column shows ("Design review of the architecture"). A second set of cases (R2-1 to R2-3) came later from a reading of the plan, with nothing simulated, and the table gives the project's answer to each.
 
-Build steps are those of "LADCC architecture", section "Build order". Open rows are named as in ``signoff/pending``. The answers to R2-1 to R2-3 change the plan, and the changed plan is to be reviewed in the same way before step 4 builds it.
+The plan changed after R2-1 to R2-3 and again after the bias runs, and each changed plan was reviewed once more in the same way ("Design review of the architecture", sections "Second round" and "Third round"). Those findings are R3-1 to R3-4 and R4-1 to R4-4 below. R4-2 replaced the PMOS-input error amplifier of the DR-2 fix by an NMOS-input one.
+
+Build steps are those of "LADCC architecture", section "Build order". Open rows are named as in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +24,8 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
    * - DR-2
      - With the PMOS follower's well on VDD, body effect at a 0.75 V source raises \|Vgs\| at 100 uA to 0.71 V at ss -40 C and 0.75 V at sf -40 C. Node B must then sit at 40 mV and 1 mV. An NMOS-input error amplifier cannot pull its output below about 0.22 V there.
      - high
-     - The PMOS follower and the battery PMOS each sit in an n-well tied to the device source. The error amplifier has a PMOS input pair (about 50 um2 per device) with an NMOS mirror load.
-     - Not built yet, step 2 (a test cell with a PMOS device in its own well) and step 4.
+     - The PMOS follower and the battery PMOS each sit in an n-well tied to the device source. The error amplifier was given a PMOS input pair with an NMOS mirror load, which R4-2 later changed to an NMOS input pair with a PMOS load.
+     - The test cell ``pfet_own_well`` (a pfet_01v8_lvt whose n-well ring is its source net) passes DRC, LVS and extraction in ``signoff run``, and ``tests/test_cells.py`` checks that its well covers the device and carries the source. The follower itself is not built yet, step 4.
    * - DR-3
      - The study asked for 50 mV of margin on every device with Z anywhere from 0.25 to 1.25 V, which no cascoded or regulated output can meet. At Z = 1.25 V the PMOS side carries 0.52 mA into 1 kOhm, and a two-device stack needs 0.48 V where 0.25 V is left. A simple mirror that fits gave Iz/Ix of 0.75 to 0.94.
      - high
@@ -32,7 +34,7 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
    * - DR-4
      - The constant-gm bias scales every gm with 1/R. At ss -40 C the res_xhigh_po resistor is about 1.37 times nominal, so IB falls to about 0.57 times nominal, the open-loop Rx rises to about 335 Ohm and the loop gain drops by a third. A loop gain of 3 set at tt then gives about 150 Ohm against the 100 Ohm limit. The plan also gave 110 Ohm open-loop at tt, where 167 to 240 Ohm is correct.
      - high
-     - The Rx budget is taken from simulated gm at ss -40 C with that corner's resistor, and the loop gain at 1 MHz must be at least 4.5 there. The open-loop figure at tt is corrected to about 170 Ohm.
+     - The Rx budget is taken from simulated gm at ss -40 C with that corner's resistor, and the loop gain at 1 MHz must be at least 4.5 there. The open-loop figure at tt was corrected to about 170 Ohm, and R4-4 later corrected it again to about 270 Ohm at 100 uA.
      - Not built yet, steps 4 and 5.
    * - DR-5
      - The optimiser ran the plain tt, ss, ff, sf and fs model sections with nominal resistors and capacitors. Sign-off pairs ss with high and ff with low resistors and capacitors, and holds tt at 27 C. At ff 85 C the bias current differs by about 18 %, so the 2 % recheck either fails a good point or passes against a corner that sign-off does not run.
@@ -58,7 +60,7 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - The conveyor needs the native nfet_03v3_nvt (HVI, native implant and 3.3 V rules), a res_xhigh_po resistor and a cascoded mirror. No primitive or test cell drew them, so their first DRC and LVS would have come with the whole conveyor at the layout step.
      - medium
      - ``mos.py`` draws the native device, a resistor primitive draws res_xhigh_po and the mirror gets a cascode option. Each one has its own signed-off test cell before the conveyor is laid out.
-     - Not built yet, step 2 (a test cell for each).
+     - Test cells ``native_follower`` (nfet_03v3_nvt, extracted by Magic under that name), ``mirror_ncas`` (cascoded 1:1 NMOS mirror) and ``res_xhigh70`` (res_xhigh_po serpentine) pass DRC, LVS and extraction in ``signoff run``. ``tests/test_resistance.py`` compares the extracted resistance with a hand calculation from the kit's model.
    * - DR-10
      - A 2.4 pF DAC of 2 um units, driven from Z through 1 kOhm, has a time constant of 2.7 ns. After a 10 ns sampling phase about 12 mV (3 LSB) of the previous 0.52 V step remains.
      - medium
@@ -79,5 +81,46 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - medium
      - ``rx_ohm`` is the magnitude of Vx/Ix at 1 MHz, in the port bench, the optimiser and the topology study alike.
      - The case holds. ``make studies`` runs ``doc/studies/r2_3_rx_definition.spice``, an ideal integrating loop with R0 = 335 Ohm and unity gain at 1.6 MHz, which gives 94.1 Ohm real part and 177.6 Ohm magnitude at 1 MHz. The port bench is not built yet, step 4 (open row ``unbuilt:bench_ports``).
+
+   * - R3-1
+     - At sf -40 C the PMOS follower (150/0.35 um at 97 uA) needs 0.655 V of \|Vgs\|, so node B sits at 95 mV and the battery sink keeps 4 mV of margin. At Ix = +0.5 mA the amplifier output rails, the loop opens and Vx - Vy is 27.8 mV, while the chord gain still reads 0.952 and passes.
+     - high
+     - The X port is held over the swing by a locked row, now ``swing_x_resistance`` (see R4-3). The study scans every device, the battery and the bias included, and records the excursions of nodes A and B.
+     - Not built yet, step 4b (open rows ``unbuilt:topology_study`` and ``ladcc:spec:swing_x_resistance``).
+   * - R3-2
+     - At ff 85 C and fs 85 C the PMOS common-gate device of the held-drain input is out of saturation at rest by 94 and 153 mV (L = 0.7 um). Lowering the held Vds moves the mirror input out instead, and Iz/Ix reaches 1.089 at fs 85 C. One replica serves every corner, so no per-corner setting exists.
+     - high
+     - The replica tracks the mirror's \|Vgs\|. The study either sizes the top mirror for more \|Vgs\| than the held Vds plus both Vdsat values and the margins, or shows the rows held with the top mirror near diode-connected and lists the missed margin.
+     - Not built yet, step 4b (open row ``unbuilt:topology_study``).
+   * - R3-3
+     - The battery PMOS was a diode at about 0.65 V of Vds against the followers' 0.36 V, so DIBL skewed the class-AB ratio to 0.61 (sf -40 C), 0.69 (ss -40 C) and 1.27 (fs 85 C) times K IB.
+     - medium
+     - The battery PMOS drain is held at the bottom follower's drain voltage by a replica of the bottom held-drain loop. The study gates the X-stage current at 0.7 to 1.4 times K IB with the real reference.
+     - Not built yet, step 4b.
+   * - R3-4
+     - With a 0.1 us ramp a PMOS-input amplifier conducts only above about 1.32 V (ss -40 C), and node A then slews about 0.7 V at about 6 V/us, so Idd read at the end of the ramp is 0.6 to 0.7 of its final value in a healthy circuit.
+     - medium
+     - The locked ``startup`` row reads the supply current 10 us after the ramp ends, over the operating point at full supply.
+     - Not built yet, steps 4a and 4c (open rows ``ladcc:spec:startup`` and ``unbuilt:topology_study``).
+   * - R4-1
+     - The threshold-referenced reference is starved at -40 C. Its cascode keeps 1.5 - 0.998 - 0.481 = 21 mV of Vds at sf -40 C against a Vdsat of 284 mV, the sensing device carries 10 to 11 uA instead of IB, IB follows the supply at about 2 %/%, and the start-up device never releases.
+     - high
+     - The PMOS devices of the reference and every PMOS copy of its gate line are sized for \|Vgs\| of at most about 0.8 V and a Vdsat near 0.1 V at ss -40 C and sf -40 C. The study runs the reference at nine corners with a 5 % supply step and the margin of every bias device.
+     - Not built yet, step 4a.
+   * - R4-2
+     - No Vy serves both the battery sink and a PMOS-input amplifier's tail at sf -40 C. The sink needs Vy of at least 0.81 V, which leaves the tail 0.07 V against the 0.28 V that a tail copied from the reference needs.
+     - high
+     - The error amplifier is NMOS-input with a PMOS mirror load, with its tail in weak inversion from a low-Vdsat copy. Node B gets room from a wide battery sink and a wider PMOS follower before Vy is raised.
+     - Not built yet, step 4a. The NMOS pair test cell ``pair_n2d`` (about 20 um2 per device, ``AB/BA``) passes DRC, LVS and extraction in ``signoff run``.
+   * - R4-3
+     - A 10 mV limit on the change of Vx - Vy over the swing fails a working loop. Node A moves 0.25 to 0.27 V over the swing and a single-stage amplifier of gain near 8 turns that into 16 to 34 mV, while the same loop holds \|Zx\| near 23 Ohm at 1 MHz.
+     - high
+     - The locked row is ``swing_x_resistance``, the largest \|Vx/Ix\| at 1 MHz around the four swing points, at most 100 Ohm. The change of Vx - Vy is printed and not gated.
+     - Not built yet, step 4c (open row ``ladcc:spec:swing_x_resistance``).
+   * - R4-4
+     - The X-resistance budget gave 170 Ohm open-loop at 100 uA where 1/((21 + 16) /V x 100 uA) = 270 Ohm, and checked the corner of lowest IB instead of lowest gm (ss 85 C). With a loop gain of 3.7 there, Rx is about 71 Ohm.
+     - low
+     - The figure is corrected, and the budget is checked at ss 85 C with the resistor's temperature coefficient both dropped and emulated.
+     - Not built yet, steps 4b and 5.
 
 The reviews found the rest of the plan sound. This includes the CCII+ sign convention of the mirrors, the gate-voltage table (reproduced within 10 mV), the offset scaling with area against the PDK mismatch coefficients and the noise estimate of 11 to 12 pA/rtHz. It also includes the 318 MHz load pole behind the 20 MHz transimpedance row, the loop polarity outside the amplifier's input range, the damped R-L impedance at X, the mismatch models of all three device types, the LVS and DRC faults, and the kT/C and MIM matching arithmetic of the SAR ADC.
