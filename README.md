@@ -102,16 +102,16 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 ## CI time
 
-CI must finish within 60 minutes on a 2-core machine, and the target is 45. The figures below come from one run of `.ci/run` on a clean clone of commit "Review studies for R2-1 and R2-3", pinned to two cores with `taskset -c 0,1`, with `SIGNOFF_FLAGS="-j 2"` and an empty HOME.
+CI must finish within 60 minutes on a 2-core machine, and the target is 45. The figures below come from one run of `.ci/run` on a clean clone of commit "Design review record: DR-2 and DR-9 covered by the step 2 test cells, and the later rounds R3 and R4", pinned to two cores with `taskset -c 0,1`, with `SIGNOFF_FLAGS="-j 2"` and an empty HOME.
 
 | Step | Seconds |
 |---|---|
-| whole `.ci/run`, wall time | 56 |
-| pytest (119 tests) | 8 |
-| sign-off `drc` | 9.2 |
-| sign-off `lvs` | 1.8 |
-| sign-off `pex` | 3.4 |
-| sign-off `faults` (one fault) | 8.0 |
+| whole `.ci/run`, wall time | 41 |
+| pytest (247 tests) | 12 |
+| sign-off `drc` | 7.5 |
+| sign-off `lvs` | 5.0 |
+| sign-off `pex` | 5.8 |
+| sign-off `faults` (one fault) | 6.8 |
 | sign-off `lock` and `spec` | 0.1 |
 
-Most of the remaining time is the creation of the virtual environment.
+The resistance check inside pytest runs `signoff extract` and ngspice, which take about 6 s of the pytest time.
