@@ -3,7 +3,7 @@ Design review
 
 The plan in "LADCC architecture" was reviewed before any design work, from nothing but the statement of work, the locked specification and the plan itself. Every finding (DR-1 to DR-10) is kept only with a failing case worked through the plan at its worst corner, and the plan was changed as the fix column shows ("Design review of the architecture"). A second set of cases (R2-1 to R2-3) came later from a reading of the plan, with nothing simulated, and the table gives the project's answer to each.
 
-The plan changed after R2-1 to R2-3 and again after the bias runs, and each changed plan was reviewed once more in the same way ("Design review of the architecture", sections "Second round" and "Third round"). Those findings are R3-1 to R3-4 and R4-1 to R4-4 below. R4-2 replaced the PMOS-input error amplifier of the DR-2 fix by an NMOS-input one.
+The plan changed after R2-1 to R2-3 and again after the bias runs. "Design review of the architecture" records one more review of each changed plan by a reviewer who had no part in it, in its sections "Second round" and "Third round". Those findings are R3-1 to R3-4 and R4-1 to R4-4 below. R4-2 replaced the PMOS-input error amplifier of the DR-2 fix by an NMOS-input one.
 
 Build steps are those of "LADCC architecture", section "Build order". Open rows are named as in ``signoff/pending``.
 
