@@ -33,7 +33,7 @@ def _tie_bus(cell, bus, ring):
 
 def ringed(layout, name, block, kind, rail, labels, clearance=RING_CLEARANCE):
     """Top cell with `block` inside a guard ring on `rail`, and its buses labelled as ports."""
-    top = layout.create_cell(name)
+    top = shapes.new_cell(layout, name)
     top.insert(kdb.CellInstArray(block.cell.cell_index(), kdb.Trans()))
     content = shapes.bbox(block.cell, FRONT_LAYERS)
     ring = guard_ring(top, kind, content.grow(clearance), rail)

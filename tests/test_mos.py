@@ -111,3 +111,9 @@ def test_native_length_at_the_ends_of_its_bins(layout, l):
 def test_native_length_outside_its_bins_raises(layout, l, message):
     with pytest.raises(ValueError, match=message):
         transistor(layout, "native", "nfet_03v3_nvt", 1.0, l, 1)
+
+
+def test_a_second_cell_of_the_same_name_is_refused(layout):
+    transistor(layout, "device", "nfet_01v8_lvt", 1.0, 0.5, 1)
+    with pytest.raises(ValueError, match="a cell named device exists already"):
+        transistor(layout, "device", "nfet_01v8_lvt", 1.0, 0.5, 1)

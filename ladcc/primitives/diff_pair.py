@@ -4,7 +4,7 @@ import klayout.db as kdb
 
 from ladcc import tech
 from ladcc.primitives.mos import BUS_PITCH, BUS_WIDTH, check_device, finger_row
-from ladcc.primitives.shapes import Box, rect
+from ladcc.primitives.shapes import Box, new_cell, rect
 
 PATTERNS = ("ABBA", "AB/BA")
 ROW_GAP = BUS_PITCH - BUS_WIDTH
@@ -46,7 +46,7 @@ def diff_pair(layout, name, device, w, l, units, pattern="ABBA", gates=("GA", "G
     nets = {"gate": dict(zip("AB", gates)), "drain": dict(zip("AB", drains)), "source": source}
 
     # rows, stacked upwards
-    cell = layout.create_cell(name)
+    cell = new_cell(layout, name)
     rows, offsets = [], []
     for index, order in enumerate(orders):
         suffix = "_row" if len(orders) == 1 else f"_row{index + 1}"

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from ladcc import tech
-from ladcc.primitives.shapes import Box, cuts, rect
+from ladcc.primitives.shapes import Box, cuts, new_cell, rect
 
 CONTACT = 170
 SOURCE_DRAIN = 290
@@ -69,7 +69,7 @@ def finger_row(layout, name, device, w, l, gates, regions, up=(), gate_side=None
             raise ValueError(f"gate net {net} shares a bus with its region and must route to the same side")
     runs = _strap_runs(gates, gate_side)
 
-    cell = layout.create_cell(name)
+    cell = new_cell(layout, name)
     channel = tech.DEVICES[device]["channel"]
     width, length = tech.snap(w), tech.snap(l)
     pitch = SOURCE_DRAIN + length

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from ladcc import tech
-from ladcc.primitives.shapes import Box, cut_positions, cuts, rect
+from ladcc.primitives.shapes import Box, cut_positions, cuts, new_cell, rect
 
 DEVICE = "res_xhigh_po"
 BUS_WIDTH = 300
@@ -57,7 +57,7 @@ def resistor(layout, name, w, l, segments, ends=("A", "B"), dummy="VSS"):
     if len(ends) != 2 or len({*ends, dummy}) != 3:
         raise ValueError(f"the two ends and the dummy net must be three different nets, got {ends} and {dummy}")
 
-    cell = layout.create_cell(name)
+    cell = new_cell(layout, name)
     head = head_length()
     height = 2 * head + length
     space = tech.rule_nm("poly.9")

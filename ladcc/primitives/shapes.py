@@ -48,6 +48,13 @@ def new_layout():
     return layout
 
 
+def new_cell(layout, name):
+    # klayout.db renames a second cell of the same name to name$1, which LVS would never find
+    if layout.has_cell(name):
+        raise ValueError(f"a cell named {name} exists already")
+    return layout.create_cell(name)
+
+
 def layer(layout, name):
     number, datatype = tech.LAYERS[name]
     return layout.layer(number, datatype)
