@@ -53,12 +53,12 @@ def mirror_n12(layout):
 
 
 def mirror_p21(layout):
-    block = mirror(layout, "mirror_p21_row", "pfet_01v8_lvt", 2.0, 0.5, (2, 1), rail="VDD")
+    block = mirror(layout, "mirror_p21_row", "pfet_01v8_lvt", 2.0, 0.5, (2, 1), rail="VDD", well=False)
     return ringed(layout, "mirror_p21", block.row, "nwell", "VDD", ["IN", "OUT"])
 
 
 def mirror_ncas(layout):
-    block = mirror(layout, "mirror_ncas_row", "nfet_01v8_lvt", 2.0, 0.5, (1, 1), rail="VSS", cascode="VC")
+    block = mirror(layout, "mirror_ncas_row", "nfet_01v8_lvt", 2.0, 0.5, (2, 2), rail="VSS", cascode="VC")
     return ringed(layout, "mirror_ncas", block.row, "ptap", "VSS", ["IN", "OUT", "VC"])
 
 
@@ -69,12 +69,12 @@ def native_follower(layout):
 
 # the ring is the well, so the body follows the source
 def pfet_own_well(layout):
-    row = transistor(layout, "pfet_own_well_row", "pfet_01v8_lvt", 5.0, 0.35, 4)
+    row = transistor(layout, "pfet_own_well_row", "pfet_01v8_lvt", 5.0, 0.35, 4, well=False)
     return ringed(layout, "pfet_own_well", row, "nwell", "S", ["D", "G"])
 
 
 def pair_p50(layout):
-    block = diff_pair(layout, "pair_p50_pair", "pfet_01v8_lvt", 6.25, 1.0, 4, pattern="ABBA")
+    block = diff_pair(layout, "pair_p50_pair", "pfet_01v8_lvt", 6.25, 1.0, 4, pattern="ABBA", well=False)
     return ringed(layout, "pair_p50", block, "nwell", "VDD", ["GA", "GB", "DA", "DB", "S"])
 
 

@@ -141,10 +141,6 @@ RESISTORS = {
 }
 
 
-def rule(name):
-    return RULES[name]
-
-
 def nm(value_um):
     return int(round(value_um * 1000))
 

@@ -2,13 +2,14 @@ import klayout.db as kdb
 import pytest
 
 from conftest import off_grid, region
-from ladcc.primitives.mirror import interdigitate, mirror
+from ladcc.primitives.mirror import centroid_offset, interdigitate, mirror
 
 
 @pytest.mark.parametrize("ratio, pattern", [
     ((1, 2), "BAB"),
     ((2, 1), "ABA"),
-    ((1, 1), "BA"),
+    ((1, 1), "AB"),
+    ((2, 2), "ABBA"),
     ((2, 4), "BABBAB"),
     ((4, 2), "ABAABA"),
 ])
@@ -22,7 +23,37 @@ def test_pattern_counts(inputs, outputs):
     assert pattern.count("A") == inputs and pattern.count("B") == outputs
 
 
-@pytest.mark.parametrize("ratio", [(0, 2), (2, 0), (1.5, 2), (-1, 1)])
+RATIOS = [(inputs, outputs) for inputs in range(1, 9) for outputs in range(1, 9)]
+
+
+@pytest.mark.parametrize("inputs, outputs", [ratio for ratio in RATIOS if ratio[0] % 2 == 0 or ratio[1] % 2 == 0])
+def test_centroids_coincide_where_the_counts_allow(inputs, outputs):
+    assert centroid_offset(interdigitate(inputs, outputs)) == 0
+
+
+# odd:odd ratios cannot be centred, and sit at the least offset that their counts allow
+@pytest.mark.parametrize("inputs, outputs", [ratio for ratio in RATIOS if ratio[0] % 2 and ratio[1] % 2])
+def test_odd_ratios_stay_at_the_least_offset(inputs, outputs):
+    assert abs(centroid_offset(interdigitate(inputs, outputs))) == pytest.approx(0.5 / inputs + 0.5 / outputs)
+
+
+def test_centroid_offset_sign():
+    assert centroid_offset("AAB") == pytest.approx(-1.5)
+    assert centroid_offset("BAA") == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("ratio", [(1, 2), (2, 2), (2, 1)])
+def test_drawn_drains_share_a_centroid(layout, ratio):
+    row = mirror(layout, "mirror", "nfet_01v8_lvt", 1.0, 0.5, ratio).row
+
+    def centre(net):
+        boxes = [row.stripes[index] for index, region_net in enumerate(row.regions) if region_net == net]
+        return sum(box.x1 + box.x2 for box in boxes) / (2 * len(boxes))
+
+    assert centre("IN") == pytest.approx(centre("OUT"), abs=2.5)
+
+
+@pytest.mark.parametrize("ratio", [(0, 2), (2, 0), (1.5, 2), (-1, 1), (True, 1)])
 def test_invalid_ratio_raises(ratio):
     with pytest.raises(ValueError, match="whole number of units"):
         interdigitate(*ratio)

@@ -117,3 +117,21 @@ def test_a_second_cell_of_the_same_name_is_refused(layout):
     transistor(layout, "device", "nfet_01v8_lvt", 1.0, 0.5, 1)
     with pytest.raises(ValueError, match="a cell named device exists already"):
         transistor(layout, "device", "nfet_01v8_lvt", 1.0, 0.5, 1)
+
+
+@pytest.mark.parametrize("w", [0.42, 2.0])
+def test_pfet_row_carries_its_own_well(layout, w):
+    row = transistor(layout, "device", "pfet_01v8_lvt", w, 0.35, 2)
+    well = region(row.cell, "nwell")
+    assert (region(row.cell, "diff").sized(180) - well).is_empty()
+    assert well.count() == 1 and min(well.bbox().width(), well.bbox().height()) >= 840
+
+
+def test_a_caller_can_leave_the_well_out(layout):
+    row = transistor(layout, "device", "pfet_01v8_lvt", 1.0, 0.35, 2, well=False)
+    assert region(row.cell, "nwell").is_empty()
+
+
+def test_nfet_row_has_no_well(layout):
+    row = transistor(layout, "device", "nfet_01v8_lvt", 1.0, 0.5, 2)
+    assert region(row.cell, "nwell").is_empty()

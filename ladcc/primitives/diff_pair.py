@@ -36,7 +36,7 @@ def unit_order(pattern, units):
 
 
 def diff_pair(layout, name, device, w, l, units, pattern="ABBA", gates=("GA", "GB"), drains=("DA", "DB"),
-              source="S"):
+              source="S", well=True):
     """Common-centroid pair with a shared source. A unit is two fingers around one drain."""
     check_device(device, w, l)
     orders = unit_order(pattern, units)
@@ -50,7 +50,7 @@ def diff_pair(layout, name, device, w, l, units, pattern="ABBA", gates=("GA", "G
     rows, offsets = [], []
     for index, order in enumerate(orders):
         suffix = "_row" if len(orders) == 1 else f"_row{index + 1}"
-        row = _row(layout, name + suffix, device, w, l, order, nets, spare)
+        row = _row(layout, name + suffix, device, w, l, order, nets, spare, well)
         offset = 0
         if rows:
             below = rows[-1].cell.bbox().top + offsets[-1]
@@ -65,7 +65,7 @@ def diff_pair(layout, name, device, w, l, units, pattern="ABBA", gates=("GA", "G
     return DiffPair(cell, ["D" + order + "D" for order in orders], buses, rows, offsets)
 
 
-def _row(layout, name, device, w, l, order, nets, spare):
+def _row(layout, name, device, w, l, order, nets, spare, well):
     gate, drain, source = nets["gate"], nets["drain"], nets["source"]
 
     # dummy gates sit on the source, so each dummy is a shorted device that LVS drops
@@ -84,7 +84,7 @@ def _row(layout, name, device, w, l, order, nets, spare):
         side[spare] = "top"
     bus_order = [drain["A"], drain["B"], gate["A"], spare, source, gate["B"]]
     return finger_row(layout, name, device, w, l, fingers, regions, up={drain["A"], drain["B"]}, gate_side=side,
-                      order=bus_order)
+                      order=bus_order, well=well)
 
 
 def _join(cell, rows, offsets, slots, aliases):

@@ -3,10 +3,11 @@ from dataclasses import dataclass
 from ladcc import tech
 from ladcc.primitives.shapes import Box, cut_positions, rect
 
-TAP_WIDTH = 410
-LI_WIDTH = 330
-METAL_WIDTH = 410
-CONTACT = 170
+LICON = tech.rule_nm("licon.1")
+MCON = tech.rule_nm("ct.1")
+TAP_WIDTH = LICON + 2 * tech.rule_nm("licon.7")
+LI_WIDTH = LICON + 2 * tech.rule_nm("li.5")
+METAL_WIDTH = TAP_WIDTH
 
 KINDS = ("ptap", "nwell")
 
@@ -57,11 +58,11 @@ def guard_ring(cell, kind, inner, net):
     implant = "psdm" if kind == "ptap" else "nsdm"
     enclosure = tech.rule_nm("psd.5a")
     _frame(cell, implant, outer.grow(enclosure), TAP_WIDTH + 2 * enclosure)
-    _cuts_along(cell, "licon", outer, TAP_WIDTH, CONTACT, tech.rule_nm("licon.2"))
+    _cuts_along(cell, "licon", outer, TAP_WIDTH, LICON, tech.rule_nm("licon.2"))
 
     li_outer = outer.grow(-(TAP_WIDTH - LI_WIDTH) // 2)
     _frame(cell, "li", li_outer, LI_WIDTH)
-    _cuts_along(cell, "mcon", outer, TAP_WIDTH, CONTACT, tech.rule_nm("ct.2"))
+    _cuts_along(cell, "mcon", outer, TAP_WIDTH, MCON, tech.rule_nm("ct.2"))
     metal = _frame(cell, "met1", outer, METAL_WIDTH)
 
     well = None

@@ -3,7 +3,8 @@ from dataclasses import dataclass, field
 from ladcc import tech
 from ladcc.primitives.shapes import Box, cuts, new_cell, rect
 
-CONTACT = 170
+LICON = tech.rule_nm("licon.1")
+MCON = tech.rule_nm("ct.1")
 SOURCE_DRAIN = 290
 CONTACT_MARGIN = 60
 METAL_STRIPE = 260
@@ -13,7 +14,7 @@ STRAP_CONTACT = 80
 BUS_WIDTH = 300
 BUS_PITCH = 600
 BUS_CLEARANCE = 300
-VIA = 150
+VIA = tech.rule_nm("via.1a")
 STRAP_REACH = 700
 
 
@@ -55,8 +56,11 @@ def check_device(device, w, l):
         raise ValueError(f"{device} needs W of at least {limits['min_w']} um per finger, got {w}")
 
 
-def finger_row(layout, name, device, w, l, gates, regions, up=(), gate_side=None, order=None):
-    """Fingers on one diffusion. Region nets in `up` go to buses above, the rest below."""
+def finger_row(layout, name, device, w, l, gates, regions, up=(), gate_side=None, order=None, well=True):
+    """Fingers on one diffusion. Region nets in `up` go to buses above, the rest below.
+
+    A p-channel row carries its own n-well unless `well` is false, for a caller that draws the well around it.
+    """
     check_device(device, w, l)
     if len(gates) < 1:
         raise ValueError("a row needs at least one finger")
@@ -84,6 +88,9 @@ def finger_row(layout, name, device, w, l, gates, regions, up=(), gate_side=None
         rule = tech.MARKER_WIDTH.get(marker)
         if rule and min(box.width, box.height) < tech.rule_nm(rule):
             raise ValueError(f"{marker} over {name} is narrower than {rule}")
+    if channel == "p" and well:
+        rise = max(tech.rule_nm("difftap.8"), tech.snap_up(-(-(tech.rule_nm("nwell.1") - width) // 2)))
+        rect(cell, "nwell", diff.grow(tech.rule_nm("difftap.8"), rise))
 
     # buses, nearest first
     sides = {"top": [], "bottom": []}
@@ -110,13 +117,13 @@ def finger_row(layout, name, device, w, l, gates, regions, up=(), gate_side=None
     for index, net in enumerate(regions):
         region = row.region_box(index)
         column = Box(region.x1 + CONTACT_MARGIN, CONTACT_MARGIN, region.x2 - CONTACT_MARGIN, width - CONTACT_MARGIN)
-        licons = cuts(cell, "licon", column, CONTACT, tech.rule_nm("licon.2"))
+        licons = cuts(cell, "licon", column, LICON, tech.rule_nm("licon.2"))
         if not licons:
             raise ValueError(f"no contact fits a finger of W = {w} um")
         enclosure = tech.rule_nm("li.5")
         strip = Box(column.x1, licons[0].y1 - enclosure, column.x2, licons[-1].y2 + enclosure)
         rect(cell, "li", strip)
-        mcons = cuts(cell, "mcon", strip, CONTACT, tech.rule_nm("ct.2"))
+        mcons = cuts(cell, "mcon", strip, MCON, tech.rule_nm("ct.2"))
         stripe = Box(region.x1 + (SOURCE_DRAIN - METAL_STRIPE) // 2, mcons[0].y1 - tech.rule_nm("m1.5"),
                      region.x2 - (SOURCE_DRAIN - METAL_STRIPE) // 2, mcons[-1].y2 + tech.rule_nm("m1.5"))
         row.stripes[index] = _drop_to_bus(cell, row, stripe, row.buses[net])
@@ -172,12 +179,12 @@ def _strap(cell, row, members, side, bus, reach=(True, True)):
     licons = []
     for index in members:
         x = _contact_x(row, index)
-        licons.append(rect(cell, "licon", Box(x, contact_y, x + CONTACT, contact_y + CONTACT)))
+        licons.append(rect(cell, "licon", Box(x, contact_y, x + LICON, contact_y + LICON)))
     first, last = row.gate_box(members[0]), row.gate_box(members[-1])
     enclosure = tech.rule_nm("licon.8")
     span = (min(first.x1, licons[0].x1 - enclosure), max(last.x2, licons[-1].x2 + enclosure))
     edge = tech.rule_nm("li.5")
-    li = Box(licons[0].x1 - edge, contact_y, licons[-1].x2 + edge, contact_y + CONTACT)
+    li = Box(licons[0].x1 - edge, contact_y, licons[-1].x2 + edge, contact_y + LICON)
     crossing = [stripe for stripe in row.stripes.values() if (stripe.y2 > li.y2 if side == "top" else stripe.y1 < li.y1)]
     free = _free(li, crossing)
 
@@ -193,19 +200,16 @@ def _strap(cell, row, members, side, bus, reach=(True, True)):
     rect(cell, "poly", Box(span[0], poly[0], span[1], poly[1]))
     rect(cell, "li", li)
 
-    pads = 0
     for start, stop in free:
         center = (start + stop) // 2
         center -= center % tech.GRID_NM
-        left = center - CONTACT // 2
+        left = center - MCON // 2
         left -= left % tech.GRID_NM
-        mcon = rect(cell, "mcon", Box(left, contact_y, left + CONTACT, contact_y + CONTACT))
+        mcon = rect(cell, "mcon", Box(left, contact_y, left + MCON, contact_y + MCON))
         left = center - METAL_STRIPE // 2
         left -= left % tech.GRID_NM
         pad = Box(left, mcon.y1 - tech.rule_nm("m1.5"), left + METAL_STRIPE, mcon.y2 + tech.rule_nm("m1.5"))
         _drop_to_bus(cell, row, pad, bus)
-        pads += 1
-    return pads
 
 
 def _strap_runs(gates, gate_side):
@@ -227,19 +231,19 @@ def _strap_runs(gates, gate_side):
 def _contact_y(row, side):
     if side == "top":
         return row.w + STRAP_GAP + STRAP_CONTACT
-    return -STRAP_GAP - STRAP_CONTACT - CONTACT
+    return -STRAP_GAP - STRAP_CONTACT - LICON
 
 
 def _contact_x(row, index):
     gate = row.gate_box(index)
-    x = (gate.x1 + gate.x2) // 2 - CONTACT // 2
+    x = (gate.x1 + gate.x2) // 2 - LICON // 2
     return x - x % tech.GRID_NM
 
 
 def _strap_implant(cell, row, side, side_runs):
     # one npc box per side, so the straps of neighbouring runs never leave an npc gap
     contact_y = _contact_y(row, side)
-    box = Box(_contact_x(row, side_runs[0][1][0]), contact_y, _contact_x(row, side_runs[-1][1][-1]) + CONTACT, contact_y + CONTACT)
+    box = Box(_contact_x(row, side_runs[0][1][0]), contact_y, _contact_x(row, side_runs[-1][1][-1]) + LICON, contact_y + LICON)
     rect(cell, "npc", box.grow(tech.rule_nm("licon.15")))
 
 
@@ -253,9 +257,10 @@ def _free(li, crossing):
     return [(start, stop) for start, stop in free if stop - start >= METAL_STRIPE]
 
 
-def transistor(layout, name, device, w, l, fingers, drain="D", gate="G", source="S"):
+def transistor(layout, name, device, w, l, fingers, drain="D", gate="G", source="S", well=True):
     """Multi-finger device with sources at both ends, drains up and sources down."""
     if not isinstance(fingers, int) or fingers < 1:
         raise ValueError(f"a transistor needs a whole number of fingers of at least 1, got {fingers}")
     regions = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-    return finger_row(layout, name, device, w, l, [gate] * fingers, regions, up={drain}, order=[drain, gate, source])
+    return finger_row(layout, name, device, w, l, [gate] * fingers, regions, up={drain}, order=[drain, gate, source],
+                      well=well)

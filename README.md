@@ -32,9 +32,13 @@ Each primitive is a function that draws into a `klayout.db` cell. Sizes are give
 |---|---|---|
 | Transistor row | `ladcc/primitives/mos.py` | nfet_01v8_lvt, pfet_01v8_lvt (L of at least 0.35 um) or the native nfet_03v3_nvt (L from 0.5 to 0.9 um), fingers on one diffusion, poly straps above or below, a met1 stripe per source or drain region and one met2 bus per net |
 | Guard ring | `ladcc/primitives/guard_ring.py` | closed p-tap ring, or closed n-tap ring on an n-well that fills the ring, contacted up to met1. The ring net of an n-well ring is also its well net, which may be a device's source |
-| Current mirror | `ladcc/primitives/mirror.py` | M:N units interdigitated as `D B A B D`, where a unit is two fingers around one drain and D is a dummy finger tied to the rail. With a cascode, each unit is stacked in place as mirror, cascode, cascode, mirror on one diffusion |
+| Current mirror | `ladcc/primitives/mirror.py` | M:N units in a palindromic order such as `D B A B D` for 1:2 or `D A B B A D` for 2:2, where a unit is two fingers around one drain and D is a dummy finger tied to the rail. With a cascode, each unit is stacked in place as mirror, cascode, cascode, mirror on one diffusion |
 | Differential pair | `ladcc/primitives/diff_pair.py` | nfet_01v8_lvt or pfet_01v8_lvt pair with a shared source and its units in common-centroid order, either `ABBA` repeated in one row or `AB/BA` in two rows joined by met3 straps. Each row ends in a dummy finger on the source, and each device needs an even number of units |
 | Poly resistor | `ladcc/primitives/resistor.py` | res_xhigh_po bars of equal length in one of the widths that Magic extracts (0.35, 0.69, 1.41, 2.85 or 5.73 um), joined in series at alternate ends in li, with a shorted dummy bar on the ring net at each side. The ends and the dummy net each get a met2 bus |
+
+A p-channel row draws its own n-well (0.18 um around the diffusion and at least 0.84 um wide) unless the caller leaves it out, as the test cells do where an n-well ring draws the well.
+
+The mirror's order puts the input and output centroids together for every ratio except odd:odd. An odd:odd ratio has no palindrome, so one unit of each side sits in the middle and the centroids stay 0.5/M + 0.5/N units apart, which is the least that such a ratio allows (1 unit at 1:1, 0.6 at 5:1 and 1:5, 0.2 at 5:5). A 1:1 mirror that must be centred is drawn as 2:2.
 
 A row routes every source and drain region to the bus of its net. Nets listed as going up get buses above the row and the others below. A gate net takes the strap on the side of its bus, so a diode-connected mirror input shares one bus between its gates and drains. Gates of one net that another net on the same side splits get a strap per run, which is how the end dummies of a cascoded mirror stay on the rail while the cascode gates strap between them. Two different gate nets on neighbouring fingers of one side are refused.
 
@@ -52,7 +56,7 @@ The test cells are built by `python -m ladcc.cells build/gds` and signed off as 
 |---|---|---|
 | `mirror_n12` | 1:2 nfet_01v8_lvt mirror, W = 2 um and L = 0.5 um per finger, in a p-tap ring | IN, OUT, VSS |
 | `mirror_p21` | 2:1 pfet_01v8_lvt mirror, W = 2 um and L = 0.5 um per finger, in an n-well ring | IN, OUT, VDD |
-| `mirror_ncas` | 1:1 nfet_01v8_lvt mirror with stacked cascodes, W = 2 um and L = 0.5 um per finger, in a p-tap ring | IN, OUT, VC, VSS |
+| `mirror_ncas` | 1:1 nfet_01v8_lvt mirror of two units a side (`ABBA`) with stacked cascodes, W = 2 um and L = 0.5 um per finger, in a p-tap ring | IN, OUT, VC, VSS |
 | `native_follower` | nfet_03v3_nvt, 4 fingers of W = 5 um and L = 0.5 um, in a p-tap ring | D, G, S, VSS |
 | `pfet_own_well` | pfet_01v8_lvt, 4 fingers of W = 5 um and L = 0.35 um, in an n-well ring on its source | D, G, S |
 | `pair_p50` | pfet_01v8_lvt pair in `ABBAABBA` order, W = 6.25 um and L = 1 um per finger, 50 um2 of gate per device, in an n-well ring on VDD | GA, GB, DA, DB, S, VDD |
