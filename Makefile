@@ -3,7 +3,11 @@ SIGNOFF ?= signoff
 SIGNOFF_FLAGS ?=
 CONFIG = signoff/ladcc.toml
 
-.PHONY: all venv layouts netlists signoff test studies clean
+# test cells that hold no transistor and no resistor body
+RING_BARE =
+RING_CHECK = $(PYTHON) -m ladcc.checks.rings $(RING_BARE:%=--bare %) build/gds/*.gds
+
+.PHONY: all venv layouts netlists rings signoff test studies clean
 
 all: signoff
 
@@ -21,11 +25,16 @@ netlists: venv
 	mkdir -p build/netlist
 	$(PYTHON) -m ladcc.budget --spice build/netlist/swing.spice
 
+rings: layouts
+	$(RING_CHECK)
+
 signoff: layouts netlists
+	$(RING_CHECK)
 	$(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)
 
 test: layouts netlists
 	$(PYTHON) -m pytest -q tests
+	$(RING_CHECK)
 	$(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)
 
 # one corner per run, taken from the study deck's placeholders

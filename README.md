@@ -69,6 +69,22 @@ Sign-off does not compare resistor bodies, so `python -m ladcc.checks.resistance
 
 Most of the difference is wiring, about 325 Ohm in the li joints between segments and 55 Ohm in the two end connections.
 
+## Guard ring check
+
+Extraction and LVS cannot see a missing guard ring. `python -m ladcc.checks.rings GDS...` therefore checks each transistor gate (poly over diff) and each poly resistor body (poly over 66/13) of a layout. `make rings` runs it on every file in `build/gds/`, and `make` and `make test` run it before sign-off.
+
+| Device | Must lie in the hole of |
+|---|---|
+| NMOS gate (diff under nsdm, outside any n-well) | a closed p-tap ring, which is tap under psdm outside any n-well |
+| PMOS gate (diff under psdm, inside an n-well) | a closed n-tap ring, which is tap under nsdm on the same n-well as the gate |
+| resistor body (outside any n-well) | a closed p-tap ring |
+
+A ring is closed when its tap, taken together with its implant, is one polygon with a hole, and a gate or body must lie wholly inside that hole. A ring that is closed only in metal, or whose implant has a gap, does not count. Resistor bodies are held to the p-tap ring because the project draws each resistor in one. `res_xhigh70` is therefore checked like the transistor cells and needs no `--bare`.
+
+The check prints one line per device that fails, with the cell, the device and its position, and one summary line for each layout that passes. It exits with 1 when a device fails and with 2 when it cannot judge a file, which covers a missing or unreadable file, a file with more or fewer than one top cell, and a layout that holds neither a gate nor a resistor body. A cell that must hold no device at all is named with `--bare CELL`, and the check then fails if a device appears in it. `make rings` takes that list from `RING_BARE` in the `Makefile`, which is empty so far. A name in the list that matches none of the checked cells also fails the check, to avoid a stale list.
+
+`tests/test_rings.py` builds its cases from the primitives at test time (`tests/cases/ring_cases.py`) and runs the check on every test cell.
+
 ## Link budget
 
 `python -m ladcc.budget` recomputes in sympy the link budget of "A RF front-end for DVB-SH based on current conveyors" (Section 2, equations 1 to 7 and Table 1) from the inputs in `ladcc/budget.toml`. It exits non-zero when a figure differs from the paper's by more than 0.1 dB, or when an input is missing or unreadable. The exact ADC full-scale power is 3.98 dBm, which the paper rounds to 4 dBm, so the derived gains come out 0.02 dB under the printed ones.
@@ -91,6 +107,7 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 | Fault | Patch | Must fail |
 |---|---|---|
 | guard ring metal spacing below the rule | `ring_metal_spacing.patch` (a 0.10 um slot in the ring's met1, against 0.14 um for m1.2) | `drc` |
+| guard ring deleted from every test cell | `ring_deleted.patch` (`ringed()` draws the ring into a scratch cell and deletes it) | `make rings` |
 
 ## Review studies
 
