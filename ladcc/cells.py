@@ -8,6 +8,7 @@ from ladcc import tech
 from ladcc.primitives import shapes
 from ladcc.primitives.diff_pair import diff_pair
 from ladcc.primitives.guard_ring import guard_ring
+from ladcc.primitives.mim_array import mim_array
 from ladcc.primitives.mirror import mirror
 from ladcc.primitives.mos import transistor
 from ladcc.primitives.resistor import resistor
@@ -94,6 +95,28 @@ def res_xhigh70(layout):
     return ringed(layout, "res_xhigh70", block, "ptap", "VSS", ["A", "B"], clearance=clearance)
 
 
+MIM_ARRAY4 = {"w": 1.0, "l": 1.0, "weights": (1, 1, 2, 4, 8)}
+
+
+# the ring taps the substrate under the array and carries the dummy net
+def mim_array4(layout):
+    block = mim_array(layout, "mim_array4_array", **MIM_ARRAY4, top="TOP", dummy="VSS")
+    top = shapes.new_cell(layout, "mim_array4")
+    top.insert(kdb.CellInstArray(block.cell.cell_index(), kdb.Trans()))
+    extent = block.cell.bbox()
+    content = Box(extent.left, extent.bottom, extent.right, extent.top)
+    ring = guard_ring(top, "ptap", content.grow(RING_CLEARANCE), "VSS")
+
+    side, bus = block.buses["VSS"]
+    rect(top, "met1", Box(ring.outer.x1, bus.y1, ring.outer.x2, bus.y2))
+    for net in ("TOP",) + block.nets:
+        side, box = block.buses[net]
+        pin(top, "met1", net, Box(box.x1, box.y1, box.x1 + 600, box.y2))
+    bottom = ring.metal[0]
+    pin(top, "met1", "VSS", Box(bottom.x1 + 600, bottom.y1, bottom.x1 + 1200, bottom.y2))
+    return top, ring
+
+
 CELLS = {
     "mirror_n12": mirror_n12,
     "mirror_p21": mirror_p21,
@@ -103,6 +126,7 @@ CELLS = {
     "pair_p50": pair_p50,
     "pair_n2d": pair_n2d,
     "res_xhigh70": res_xhigh70,
+    "mim_array4": mim_array4,
 }
 
 

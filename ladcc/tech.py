@@ -35,6 +35,11 @@ LAYERS = {
     "met3": (70, 20),
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
+    "capm": (89, 44),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
     "boundary": (235, 4),
 }
 
@@ -118,6 +123,24 @@ RULES = {
     "rpm.3": 0.2,
     "rpm.4": 0.11,
     "rpm.5": 0.095,
+    "m3.6": 0.24,
+    "capm.1": 1.0,
+    "capm.2a": 0.84,
+    "capm.2b": 1.2,
+    "capm.3": 0.14,
+    "capm.4": 0.14,
+    "capm.5": 0.14,
+    "capm.8": 0.14,
+    # Magic's value, which the deck checks as capm.2b_a from the capm grown by capm.3
+    "capm.11": 1.34,
+    "via3.1": 0.2,
+    "via3.2": 0.2,
+    "via3.4": 0.06,
+    "via3.5": 0.09,
+    "m4.1": 0.3,
+    "m4.2": 0.3,
+    "m4.3": 0.065,
+    "m4.4a": 0.24,
 }
 
 # marker enclosures of diffusion in um, as Magic grows them when it writes GDS
@@ -138,6 +161,12 @@ DEVICES = {
 # poly resistors, with the widths that Magic extracts and the shortest body that the kit's generator draws
 RESISTORS = {
     "res_xhigh_po": {"model": "sky130_fd_pr__res_xhigh_po", "widths": (0.35, 0.69, 1.41, 2.85, 5.73), "min_l": 0.5},
+}
+
+
+# mim capacitors, top plate on capm and bottom plate on met3
+MIMCAPS = {
+    "cap_mim_m3_1": {"model": "sky130_fd_pr__cap_mim_m3_1", "min_w": RULES["capm.1"]},
 }
 
 

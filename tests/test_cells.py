@@ -11,6 +11,7 @@ from ladcc.primitives import shapes
 ROOT = Path(__file__).resolve().parent.parent
 RINGS = {"mirror_n12": "ptap", "mirror_p21": "nwell", "mirror_ncas": "ptap", "native_follower": "ptap", "pfet_own_well": "nwell",
          "pair_p50": "nwell", "pair_n2d": "ptap", "res_xhigh70": "ptap"}
+RINGS["mim_array4"] = "ptap"
 
 
 def ports(name):

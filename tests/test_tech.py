@@ -8,6 +8,9 @@ from ladcc import tech
 UNNAMED = {"licon.9", "licon.15", "lvtn.4b", "ct.1", "via.1a", "via2.1a", "licon.1b", "licon.2c", "rpm.3", "rpm.4",
            "rpm.5"}
 
+# capm.8 is written (capm.8 - via2.4) in Magic's tech file and via3.1 carries no value in the deck
+UNNAMED |= {"capm.8", "via3.1"}
+
 
 def deck_values():
     text = tech.drc_deck().read_text()
@@ -57,6 +60,13 @@ def test_parsers_see_known_rules():
     assert 0.0561 in magic_values()["li.6"]
     assert 0.29 in magic_values()["difftap.14"]
     assert 2.0 in magic_values()["licon.1c"]
+
+
+def test_mim_rules_are_read():
+    # Magic measures capm.11 from the capm, the deck's capm.2b_a from the capm grown by capm.3
+    assert 1.34 in magic_values()["capm.11"]
+    assert 1.2 in deck_values()["capm.2b_a"]
+    assert 0.24 in deck_values()["m4.4a"]
 
 
 def test_a_wrong_value_is_caught():

@@ -35,6 +35,7 @@ Each primitive is a function that draws into a `klayout.db` cell. Sizes are give
 | Current mirror | `ladcc/primitives/mirror.py` | M:N units interdigitated as `D B A B D`, where a unit is two fingers around one drain and D is a dummy finger tied to the rail. With a cascode, each unit is stacked in place as mirror, cascode, cascode, mirror on one diffusion |
 | Differential pair | `ladcc/primitives/diff_pair.py` | nfet_01v8_lvt or pfet_01v8_lvt pair with a shared source and its units in common-centroid order, either `ABBA` repeated in one row or `AB/BA` in two rows joined by met3 straps. Each row ends in a dummy finger on the source, and each device needs an even number of units |
 | Poly resistor | `ladcc/primitives/resistor.py` | res_xhigh_po bars of equal length in one of the widths that Magic extracts (0.35, 0.69, 1.41, 2.85 or 5.73 um), joined in series at alternate ends in li, with a shorted dummy bar on the ring net at each side. The ends and the dummy net each get a met2 bus |
+| MIM unit array | `ladcc/primitives/mim_array.py` | equal cap_mim_m3_1 units (1 um by 1 um or larger) for a list of weighted groups in common-centroid order, inside a ring of dummy units with both plates on the dummy net. Each group's bottom plates go down through via2 to met2 lines under the array and a met1 bus per group below it, and the common top plate goes up through via3 to met4 and a met1 bus above it |
 
 A row routes every source and drain region to the bus of its net. Nets listed as going up get buses above the row and the others below. A gate net takes the strap on the side of its bus, so a diode-connected mirror input shares one bus between its gates and drains. Gates of one net that another net on the same side splits get a strap per run, which is how the end dummies of a cascoded mirror stay on the rail while the cascode gates strap between them. Two different gate nets on neighbouring fingers of one side are refused.
 
@@ -43,6 +44,12 @@ The native device is drawn with the thick-oxide marker (hvi), the tip implant (h
 In a pair, gate A straps above its row and gate B below. A dummy next to a B unit would then face B's strap, so it straps above onto a bus of its own, and a met3 strap ties that bus to the source.
 
 The length given to the resistor is the POLYRES length of one bar, which is the l that Magic extracts. Each bar carries a 2 um contact slot at both ends, outside that length.
+
+The MIM array places its active units in the most nearly square grid that holds them exactly, with no fewer columns than rows. Each group takes pairs of places that mirror each other through the centre, so a group with an even count is centred exactly. The odd unit of a group with an odd count goes as near the centre as its weight allows, and the generator refuses a set of groups for which a centroid would lie more than half a pitch from the centre on either axis. Groups with larger weights take the pairs further out.
+
+Every unit has its own bottom plate, which extends 0.43 um below the capm to carry the via2 (and, on a dummy, the via3 that ties its top plate to it). Plates of different nets keep capm.2b (1.2 um) apart side by side, and a plate's via ledge keeps Magic's capm.11 (1.34 um) from the capm below, which sets the pitch at the unit plus 1.48 um across and 1.77 um up. A column of units carries one met2 line for each group in it, and a unit 1 um wide has room for three, so the generator refuses a placement that puts more groups in one column. The dummy plates are joined into one met3 ring, which reaches its bus from the corner unit.
+
+The met4 pad on each capm stays 0.335 um inside its edges. A top-plate line runs in every other gap between columns, and each unit reaches the line beside it with one short strip, so every unit sees the same met4 near its plate's edges. In the extracted netlist of `mim_array4` this adds 0.16 to 0.18 fF between the top plate and each unit's bottom plate.
 
 ## Test cells
 
@@ -58,6 +65,7 @@ The test cells are built by `python -m ladcc.cells build/gds` and signed off as 
 | `pair_p50` | pfet_01v8_lvt pair in `ABBAABBA` order, W = 6.25 um and L = 1 um per finger, 50 um2 of gate per device, in an n-well ring on VDD | GA, GB, DA, DB, S, VDD |
 | `pair_n2d` | nfet_01v8_lvt pair in `ABBA` over `BAAB` order, W = 5 um and L = 0.5 um per finger, 20 um2 of gate per device, in a p-tap ring | GA, GB, DA, DB, S, VSS |
 | `res_xhigh70` | four res_xhigh_po segments of 0.69 by 5.58 um in series, about 70 kOhm at tt, with a dummy bar at each side, in a p-tap ring | A, B, VSS |
+| `mim_array4` | cap_mim_m3_1 units of 1 by 1 um weighted 1, 1, 2, 4 and 8 in a 4 by 4 core, surrounded by 20 dummy units on VSS, in a p-tap ring | TOP, B0, B1, B2, B3, B4, VSS |
 
 Sign-off does not compare resistor bodies, so `python -m ladcc.checks.resistance` checks the value of `res_xhigh70`. It runs `signoff extract`, simulates the extracted netlist in ngspice at tt and 27 C with 0.1 V between A and B (B and VSS grounded), and compares A-B resistance with a hand calculation from the kit's model equations for the drawn segments. The two must agree within 5 %. The hand calculation evaluates the expressions of `sky130_fd_pr__res_xhigh_po` in the kit's model files, at the model's nominal temperature and without the voltage coefficient.
 
@@ -68,6 +76,16 @@ Sign-off does not compare resistor bodies, so `python -m ladcc.checks.resistance
 | difference | +0.54 % |
 
 Most of the difference is wiring, about 325 Ohm in the li joints between segments and 55 Ohm in the two end connections.
+
+The units of `mim_array4` are 1 by 1 um, the least that capm.1 allows, because the SAR DAC wants units near the minimum (a 2 um unit would be 9.2 fF). The cell is extracted with `parasitics = "c"`, as sign-off advises for a cell without transistors. Sign-off compares MIM areas but reports no capacitance, so `python -m ladcc.checks.capacitance` checks the weight of the largest group. It runs `signoff extract`, requires every MIM device between TOP and B4 to have its top plate first, and simulates the extracted netlist in ngspice at tt and 27 C with 1 V AC at 1 MHz on TOP and every other port grounded. The current into B4 gives the capacitance between B4 and TOP, which must agree within 10 % with a hand calculation from the kit's model of sky130_fd_pr__cap_mim_m3_1. The model has only an area term, 2 fF/um2 over the drawn width and length each grown by 0.15 um, so a 1 um unit is 2.645 fF, of which 0.645 fF comes from the edges.
+
+| Figure | Value |
+|---|---|
+| extracted B4 to TOP, tt, 27 C | 22.46 fF |
+| hand calculation, 8 units | 21.16 fF |
+| difference | +6.16 % |
+
+The extracted netlist holds 8 devices of 1 by 1 um between TOP and B4, which alone simulate to 21.16 fF. The difference is the 1.30 fF of wiring capacitance between B4 and TOP.
 
 ## Link budget
 
