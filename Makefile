@@ -4,7 +4,7 @@ SIGNOFF_FLAGS ?=
 CONFIG = signoff/ladcc.toml
 
 # test cells that hold no transistor and no resistor body
-RING_BARE =
+RING_BARE = mim_array4
 RING_CHECK = $(PYTHON) -m ladcc.checks.rings $(RING_BARE:%=--bare %) build/gds/*.gds
 
 .PHONY: all venv layouts netlists rings signoff test studies clean

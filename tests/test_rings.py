@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from cases import ring_cases as cases
@@ -58,11 +61,19 @@ def test_part_of_a_device_fails_the_crossed_and_the_outer_finger(tmp_path):
     assert positions(result) == ["NMOS gate at (2.120, 0.500)", "NMOS gate at (2.910, 0.500)"]
 
 
+# the cells that make rings names as bare
+BARE = re.search(r"^RING_BARE =(.*)$", (Path(__file__).resolve().parent.parent / "Makefile").read_text(), re.M).group(1).split()
+
+
 @pytest.mark.parametrize("cell", sorted(cells.CELLS))
 def test_every_test_cell_passes(tmp_path, cell):
-    result = rings.check(cells.build(cell, tmp_path))
+    result = rings.check(cells.build(cell, tmp_path), BARE)
     assert result.failures == []
-    assert sum(result.counts.values()) > 0
+    assert (sum(result.counts.values()) == 0) == (cell in BARE)
+
+
+def test_the_bare_list_names_test_cells():
+    assert BARE and set(BARE) <= set(cells.CELLS)
 
 
 def test_resistor_bodies_are_checked_like_gates(tmp_path):
