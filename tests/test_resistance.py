@@ -12,7 +12,7 @@ OUTPUT = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data R
 
 def test_extracted_resistance_matches_the_hand_calculation():
     cells.build(resistance.CELL, resistance.ROOT / "build" / "gds")
-    measured = resistance.measure(resistance.extract())
+    measured = resistance.measure(resistance.extract(resistance.CELL))
     expected = resistance.hand_resistance(**cells.RES_XHIGH70)
     assert abs(resistance.compare(measured, expected)) < resistance.TOLERANCE
     assert 65e3 < measured < 75e3
@@ -99,11 +99,11 @@ def test_missing_corner_fails():
     ("res_model_garbled.spice", "cannot read the expression"),
 ])
 def test_broken_model_fails(case, message):
-    model = resistance.device_model(CASES / case)
+    model = resistance.device_model(CASES / case, resistance.DEVICE)
     with pytest.raises(ResistanceError, match=message):
         resistance.segment_resistance(model, {}, 0.69, 5.58)
 
 
 def test_model_without_the_subcircuit_fails():
     with pytest.raises(ResistanceError, match="no subcircuit sky130_fd_pr__res_xhigh_po"):
-        resistance.device_model(CASES / "res_no_resistors.spice")
+        resistance.device_model(CASES / "res_no_resistors.spice", resistance.DEVICE)

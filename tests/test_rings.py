@@ -84,7 +84,7 @@ def test_resistor_bodies_are_checked_like_gates(tmp_path):
 def test_bare_cell_without_devices_passes(tmp_path):
     result = rings.check(cases.write(cases.ring_only, tmp_path), {"ring_only"})
     assert result.passed
-    assert result.summary() == "rings: ring_only: holds no transistor, as listed"
+    assert result.summary() == "rings: ring_only: holds no transistor gate and no resistor body, as listed"
 
 
 def test_bare_cell_with_a_transistor_fails(tmp_path):

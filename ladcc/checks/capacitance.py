@@ -1,14 +1,13 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from ladcc import tech
-from ladcc.checks.resistance import (ROOT, SPICEINIT, Scope, assignments, device_model, extract, kit_parameters,
-                                     statements)
+from ladcc.checks.spice import (ROOT, CheckError, Scope, assignments, compare as compare_figures, device_model, extract,
+                                kit_parameters, read_printed, read_subckt, run_batch)
 
 CELL = "mim_array4"
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
@@ -20,8 +19,7 @@ TEMP = 27
 FREQUENCY = 1e6
 
 
-class CapacitanceError(RuntimeError):
-    pass
+CapacitanceError = CheckError
 
 
 @dataclass(frozen=True)
@@ -66,21 +64,12 @@ def _number(text, line):
 
 def read_netlist(path, cell=CELL, top=TOP, group=GROUP):
     """Ports of the extracted cell and its MIM devices between `top` and `group`, top plate first."""
-    path = Path(path)
-    if not path.is_file():
-        raise CapacitanceError(f"no extracted netlist {path}")
-    lines = statements(path.read_text())
-    heads = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
-    if len(heads) != 1:
-        raise CapacitanceError(f"{path} holds {len(heads)} subcircuits {cell}, expected exactly one")
-    ports = [word for word in lines[heads[0]].split()[2:] if "=" not in word]
+    ports, body = read_subckt(path, cell)
 
     devices = []
-    for line in lines[heads[0] + 1:]:
+    for line in body:
         words = line.split()
         kind = words[0][0].lower()
-        if words[0].lower() == ".ends":
-            break
         if kind == "c" and len(words) == 4:
             _number(words[3], line)
         elif kind == "x" and len(words) > 3 and words[3].lower() == DEVICE:
@@ -91,8 +80,6 @@ def read_netlist(path, cell=CELL, top=TOP, group=GROUP):
                                _number(sizes.get("m", "1"), line)))
         else:
             raise CapacitanceError(f"{path}: cannot read the line {line!r}")
-    else:
-        raise CapacitanceError(f"{path}: subcircuit {cell} has no .ends")
 
     for port in (top, group):
         if port not in ports:
@@ -108,19 +95,7 @@ def read_netlist(path, cell=CELL, top=TOP, group=GROUP):
 
 
 def read_farads(output):
-    for line in output.splitlines():
-        if re.search(r"\berror\b", line, re.I):
-            raise CapacitanceError(f"ngspice: {line.strip()}")
-    found = re.findall(r"^farad\s*=\s*(\S+)\s*$", output, re.M)
-    if len(found) != 1:
-        raise CapacitanceError(f"ngspice printed {len(found)} capacitance lines, expected exactly one")
-    try:
-        farads = float(found[0])
-    except ValueError:
-        raise CapacitanceError(f"cannot read the capacitance {found[0]!r}") from None
-    if not math.isfinite(farads) or farads <= 0:
-        raise CapacitanceError(f"capacitance of {farads} F")
-    return farads
+    return read_printed(output, "farad", "capacitance", "F")
 
 
 def measure(netlist, cell=CELL, top=TOP, group=GROUP, corner=CORNER, temp=TEMP, library=None, folder=None):
@@ -128,10 +103,8 @@ def measure(netlist, cell=CELL, top=TOP, group=GROUP, corner=CORNER, temp=TEMP, 
     ports, devices = read_netlist(netlist, cell, top, group)
     library = library or tech.kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
     folder = Path(folder or ROOT / "build" / "capacitance")
-    folder.mkdir(parents=True, exist_ok=True)
     nodes = {top: "drive", group: "sense"}
-    deck = folder / f"{cell}.spice"
-    deck.write_text(f"""* {cell} capacitance between {group} and {top}
+    deck = f"""* {cell} capacitance between {group} and {top}
 .lib {library} {corner}
 .include {Path(netlist).resolve()}
 .temp {temp}
@@ -144,27 +117,12 @@ let farad = mag(i(vsense)) / (2 * pi * {FREQUENCY})
 print farad
 .endc
 .end
-""")
-
-    # a .spiceinit in the run folder keeps the user's own out of the run
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CapacitanceError("ngspice is not on the PATH") from None
-    output = result.stdout + result.stderr
-    (folder / f"{cell}.log").write_text(output)
-    if result.returncode:
-        raise CapacitanceError(f"ngspice exited with {result.returncode}, see {folder / f'{cell}.log'}")
-    return read_farads(output), devices
+"""
+    return read_farads(run_batch(folder, cell, deck)), devices
 
 
 def compare(measured, expected, tolerance=TOLERANCE):
-    error = measured / expected - 1
-    if not math.isfinite(error) or abs(error) > tolerance:
-        raise CapacitanceError(f"extracted {measured:.6g} F is {error:+.2%} from the hand calculation "
-                               f"of {expected:.6g} F")
-    return error
+    return compare_figures(measured, expected, tolerance, "F")
 
 
 def main(argv=None):

@@ -31,7 +31,7 @@ class Result:
 
     def summary(self):
         if self.bare:
-            return f"rings: {self.cell}: holds no transistor, as listed"
+            return f"rings: {self.cell}: holds no transistor gate and no resistor body, as listed"
         found = ", ".join(f"{number} {kind if number == 1 else PLURAL[kind]}" for kind, number in self.counts.items() if number)
         return f"rings: {self.cell}: {found}, all in closed rings of their kind"
 
