@@ -141,16 +141,16 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 ## CI time
 
-CI must finish within 60 minutes on a 2-core machine, and the target is 45. The figures below come from one run of `.ci/run` on a clean clone of commit "Design review record: DR-2 and DR-9 covered by the step 2 test cells, and the later rounds R3 and R4", pinned to two cores with `taskset -c 0,1`, with `SIGNOFF_FLAGS="-j 2"` and an empty HOME.
+CI must finish within 60 minutes on a 2-core machine, and the target is 45. The figures below come from one run of `.ci/run` on a clean clone of commit "Shared kit-model, netlist and ngspice helpers for the resistance and capacitance checks", pinned to two cores with `taskset -c 0,1`, with `SIGNOFF_FLAGS="-j 2"` and an empty HOME.
 
 | Step | Seconds |
 |---|---|
-| whole `.ci/run`, wall time | 41 |
-| pytest (247 tests) | 12 |
-| sign-off `drc` | 7.5 |
-| sign-off `lvs` | 5.0 |
-| sign-off `pex` | 5.8 |
-| sign-off `faults` (one fault) | 6.8 |
-| sign-off `lock` and `spec` | 0.1 |
+| whole `.ci/run`, wall time | 50 |
+| pytest (413 tests) | 21 |
+| sign-off `drc` | 7.6 |
+| sign-off `lvs` | 5.7 |
+| sign-off `pex` | 6.3 |
+| sign-off `faults` (two faults) | 7.7 |
+| sign-off `lock` and `spec` | 0.0 |
 
-The resistance check inside pytest runs `signoff extract` and ngspice, which take about 6 s of the pytest time.
+The resistance and capacitance checks inside pytest run `signoff extract` and ngspice, which take about 10 s of the pytest time.
