@@ -153,4 +153,4 @@ CI must finish within 60 minutes on a 2-core machine, and the target is 45. The 
 | sign-off `faults` (two faults) | 7.7 |
 | sign-off `lock` and `spec` | 0.0 |
 
-The resistance and capacitance checks inside pytest run `signoff extract` and ngspice, which take about 10 s of the pytest time.
+The resistance and capacitance checks inside pytest run `signoff extract` and ngspice. They took 11 s of the pytest time in a run on eight cores (`pytest --durations`).
