@@ -1,0 +1,126 @@
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+LINE = re.compile(r"^(?P<bench>[\w.-]+) (?P<corner>[\w.-]+)(?P<at>(?: [\w.]+=\S+)*)(?P<mismatch> mismatch)?: (?P<figures>.+)$")
+SPREAD = re.compile(r"^(?P<low>\S+)\.\.(?P<high>[^(\s]+)\(sigma (?P<sigma>\S+)\)$")
+QUIET = ("Not a sign-off.",)
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+@dataclass
+class Record:
+    bench: str
+    corner: str
+    at: tuple
+    mismatch: bool
+    figures: dict = field(default_factory=dict)
+
+    @property
+    def key(self):
+        return " ".join([self.corner] + [f"{name}={value}" for name, value in self.at])
+
+
+def number(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise StudyError(f"cannot read {text!r} in {line!r}") from None
+    if not math.isfinite(value):
+        raise StudyError(f"{text} in {line!r}")
+    return value
+
+
+def parse(text, source="output"):
+    """Records of what `signoff sim` printed, one per bench, corner and point of --at."""
+    records = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith(QUIET):
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise StudyError(f"{source}: cannot read the line {line!r}")
+        at = tuple(tuple(pair.split("=", 1)) for pair in match["at"].split())
+        record = Record(match["bench"], match["corner"], at, bool(match["mismatch"]))
+        for item in match["figures"].split(", "):
+            name, equals, value = item.partition("=")
+            if not equals or not name:
+                raise StudyError(f"{source}: cannot read {item!r} in {line!r}")
+            spread = SPREAD.match(value)
+            if spread:
+                record.figures[name] = {part: number(spread[part], line) for part in ("low", "high", "sigma")}
+            else:
+                record.figures[name] = number(value, line)
+        records.append(record)
+    if not records:
+        raise StudyError(f"{source}: no figures")
+    return records
+
+
+def value(records, bench, key, figure):
+    found = [record for record in records if record.bench == bench and record.key == key]
+    if len(found) != 1:
+        raise StudyError(f"{len(found)} records of {bench} at {key}, expected one")
+    if figure not in found[0].figures:
+        raise StudyError(f"{bench} at {key} printed no {figure}")
+    return found[0].figures[figure]
+
+
+def worst(records, bench, figure, sense):
+    """The least (sense "min") or greatest (sense "max") value of a figure over every record of a bench."""
+    if sense not in ("min", "max"):
+        raise StudyError(f"unknown sense {sense!r}")
+    found = [(value(records, bench, record.key, figure), record.key) for record in records if record.bench == bench]
+    if not found:
+        raise StudyError(f"no records of {bench}")
+    pick = min if sense == "min" else max
+    return pick(found, key=lambda item: item[0])
+
+
+def cell(figure):
+    if isinstance(figure, dict):
+        return f"{figure['low']:.4g} to {figure['high']:.4g} (sigma {figure['sigma']:.3g})"
+    return f"{figure:.4g}"
+
+
+def table(records, bench, figures, title):
+    """An rst list-table of a bench, a row per corner and point, a column per figure."""
+    keys = list(dict.fromkeys(record.key for record in records if record.bench == bench))
+    if not keys:
+        raise StudyError(f"no records of {bench}")
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", "", "   * - corner"]
+    lines += [f"     - {name}" for name in figures]
+    for key in keys:
+        lines.append(f"   * - {key}")
+        lines += [f"     - {cell(value(records, bench, key, name))}" for name in figures]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ladcc.studies.collect")
+    parser.add_argument("output", help="what signoff sim printed, saved to a file")
+    parser.add_argument("--bench", required=True)
+    parser.add_argument("--figures", required=True, help="figure names, with commas between them")
+    parser.add_argument("--title", required=True)
+    args = parser.parse_args(argv)
+    try:
+        path = Path(args.output)
+        if not path.is_file():
+            raise StudyError(f"no file {path}")
+        records = parse(path.read_text(), str(path))
+        print(table(records, args.bench, args.figures.split(","), args.title), end="")
+    except StudyError as failure:
+        print(f"collect: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+import pytest
+
+from ladcc.studies import collect
+from ladcc.studies.collect import StudyError
+
+OUTPUT = """probe tt ibias=10u: vgs=0.6466, rpoly=1
+probe ss_cold ibias=10u: vgs=0.70216, rpoly=1
+probe tt ibias=10u mismatch: offset=-0.0012..0.0031(sigma 0.0017)
+Not a sign-off. Schematic of dut; runs in build/try/out/spec
+"""
+
+
+def test_lines_are_read():
+    records = collect.parse(OUTPUT)
+    assert [record.key for record in records] == ["tt ibias=10u", "ss_cold ibias=10u", "tt ibias=10u"]
+    assert records[0].figures == {"vgs": 0.6466, "rpoly": 1.0}
+    assert records[2].mismatch and records[2].figures["offset"] == {"low": -0.0012, "high": 0.0031, "sigma": 0.0017}
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.7), (0.7, 0.5)])
+def test_worst_in_both_orders(first, second):
+    records = collect.parse(f"b tt: x={first}\nb ss_cold: x={second}\n")
+    assert collect.worst(records, "b", "x", "min")[0] == 0.5
+    assert collect.worst(records, "b", "x", "max")[0] == 0.7
+    assert collect.worst(records, "b", "x", "max")[1] == ("tt" if first > second else "ss_cold")
+
+
+def test_table_has_a_row_per_corner():
+    text = collect.table(collect.parse("b tt: x=1, y=2\nb ff_hot: x=3, y=4\n"), "b", ["x", "y"], "demo")
+    assert text.count("   * - ") == 3
+    assert "     - 4\n" in text
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no figures"),
+    ("b tt x=1\n", "cannot read the line"),
+    ("b tt: x=one\n", "cannot read 'one'"),
+    ("b tt: x\n", "cannot read 'x'"),
+    ("b tt: x=nan\n", "nan"),
+    ("SIGNOFF ERROR: the deck failed\n", "cannot read"),
+])
+def test_garbled_output_fails(text, message):
+    with pytest.raises(StudyError, match=message):
+        collect.parse(text)
+
+
+def test_a_missing_figure_fails():
+    records = collect.parse("b tt: x=1\n")
+    with pytest.raises(StudyError, match="printed no y"):
+        collect.table(records, "b", ["x", "y"], "demo")
+
+
+def test_a_twice_printed_point_fails():
+    records = collect.parse("b tt: x=1\nb tt: x=2\n")
+    with pytest.raises(StudyError, match="2 records"):
+        collect.value(records, "b", "tt", "x")
+
+
+def test_unknown_sense_fails():
+    with pytest.raises(StudyError, match="unknown sense"):
+        collect.worst(collect.parse("b tt: x=1\n"), "b", "x", "least")
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert collect.main([str(tmp_path / "none.txt"), "--bench", "b", "--figures", "x", "--title", "t"]) == 1
+    assert "no file" in capsys.readouterr().err
