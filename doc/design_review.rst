@@ -106,7 +106,7 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - The threshold-referenced reference is starved at -40 C. Its cascode keeps 1.5 - 0.998 - 0.481 = 21 mV of Vds at sf -40 C against a Vdsat of 284 mV, the sensing device carries 10 to 11 uA instead of IB, IB follows the supply at about 2 %/%, and the start-up device never releases.
      - high
      - The PMOS devices of the reference and every PMOS copy of its gate line are sized for \|Vgs\| of at most about 0.8 V and a Vdsat near 0.1 V at ss -40 C and sf -40 C. The study runs the reference at nine corners with a 5 % supply step and the margin of every bias device.
-     - Not built yet, step 4a.
+     - ``make studies-bias`` (``doc/studies/bias.rst``). The gate line of ``bias_tr`` needs at most 0.791 V of \|Vgs\| with 75 to 82 mV of Vdsat at ss -40 C and sf -40 C, and its feedback device keeps 232 to 256 mV of Vds against 56 to 60 mV of Vdsat there. The study's rows hold the least margin at 50 mV, the start-up current under 1 % of IB and the start-up ratio in 0.95 to 1.05 at every corner with both resistor models.
    * - R4-2
      - No Vy serves both the battery sink and a PMOS-input amplifier's tail at sf -40 C. The sink needs Vy of at least 0.81 V, which leaves the tail 0.07 V against the 0.28 V that a tail copied from the reference needs.
      - high

@@ -64,3 +64,33 @@ def test_unknown_sense_fails():
 def test_missing_file_fails(tmp_path, capsys):
     assert collect.main([str(tmp_path / "none.txt"), "--bench", "b", "--figures", "x", "--title", "t"]) == 1
     assert "no file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("first, second", [(150.6, 323.9), (323.9, 150.6)])
+def test_least_names_its_device_in_both_orders(first, second):
+    record = collect.parse(f"b tt rtc=1.0: ib_ua=40, margin_feed={first}, margin_cascode={second}\n")[0]
+    assert collect.least(record, "margin_") == (150.6, "feed" if first < second else "cascode")
+
+
+def test_least_columns_in_the_table():
+    text = collect.table(collect.parse("b tt: x=1, margin_a=5, margin_b=3\n"), "b", ["x"], "demo", prefix="margin_")
+    assert "     - least margin\n     - device\n" in text
+    assert text.endswith("     - 3\n     - b\n")
+
+
+def test_least_without_such_figures_fails():
+    with pytest.raises(StudyError, match="printed no figure margin_"):
+        collect.table(collect.parse("b tt: x=1\n"), "b", ["x"], "demo", prefix="margin_")
+
+
+def test_corners_are_kept_and_checked():
+    records = collect.parse("b tt: x=1\nb ss_cold rtc=1.18: x=2\nb ff_hot: x=3\n")
+    text = collect.table(records, "b", ["x"], "demo", corners=["ss_cold"])
+    assert "ss_cold rtc=1.18" in text and "tt" not in text and "ff_hot" not in text
+    with pytest.raises(StudyError, match="no records of b at sf_cold"):
+        collect.table(records, "b", ["x"], "demo", corners=["ss_cold", "sf_cold"])
+
+
+def test_verdicts_of_study_rows_are_skipped():
+    text = "b tt: x=1\nrow tr_margin, met on the schematic: 150.6 mV (at least 50) at fs_cold rtc=1.0\n"
+    assert [record.key for record in collect.parse(text)] == ["tt"]

@@ -8,6 +8,8 @@ from pathlib import Path
 LINE = re.compile(r"^(?P<bench>[\w.-]+) (?P<corner>[\w.-]+)(?P<at>(?: [\w.]+=\S+)*)(?P<mismatch> mismatch)?: (?P<figures>.+)$")
 SPREAD = re.compile(r"^(?P<low>\S+)\.\.(?P<high>[^(\s]+)\(sigma (?P<sigma>\S+)\)$")
 QUIET = ("Not a sign-off.",)
+# a verdict of a [[spec]] row of the study's own configuration
+ROW = re.compile(r"^row [\w.-]+, ")
 
 
 class StudyError(RuntimeError):
@@ -42,7 +44,7 @@ def parse(text, source="output"):
     records = []
     for line in text.splitlines():
         line = line.strip()
-        if not line or line.startswith(QUIET):
+        if not line or line.startswith(QUIET) or ROW.match(line):
             continue
         match = LINE.match(line)
         if not match:
@@ -90,16 +92,41 @@ def cell(figure):
     return f"{figure:.4g}"
 
 
-def table(records, bench, figures, title):
-    """An rst list-table of a bench, a row per corner and point, a column per figure."""
-    keys = list(dict.fromkeys(record.key for record in records if record.bench == bench))
-    if not keys:
+def least(record, prefix):
+    """The least figure of a record whose name starts with prefix, and that name without the prefix."""
+    found = [(value, name[len(prefix):]) for name, value in record.figures.items() if name.startswith(prefix)]
+    if not found:
+        raise StudyError(f"{record.bench} at {record.key} printed no figure {prefix}*")
+    if any(isinstance(value, dict) for value, _ in found):
+        raise StudyError(f"{record.bench} at {record.key}: {prefix}* has a spread, not one value")
+    return min(found, key=lambda item: item[0])
+
+
+def table(records, bench, figures, title, prefix=None, corners=None):
+    """An rst list-table of a bench, a row per corner and point, a column per figure.
+
+    A prefix adds the least figure of that prefix and its name. Each of the corners asked for must be there.
+    """
+    chosen = [record for record in records if record.bench == bench and (corners is None or record.corner in corners)]
+    if not chosen:
         raise StudyError(f"no records of {bench}")
+    missing = [corner for corner in corners or [] if corner not in {record.corner for record in chosen}]
+    if missing:
+        raise StudyError(f"no records of {bench} at {', '.join(missing)}")
+    keys = list(dict.fromkeys(record.key for record in chosen))
     lines = [f".. list-table:: {title}", "   :header-rows: 1", "", "   * - corner"]
     lines += [f"     - {name}" for name in figures]
+    if prefix:
+        lines += [f"     - least {prefix.rstrip('_')}", "     - device"]
     for key in keys:
         lines.append(f"   * - {key}")
         lines += [f"     - {cell(value(records, bench, key, name))}" for name in figures]
+        if prefix:
+            found = [record for record in chosen if record.key == key]
+            if len(found) != 1:
+                raise StudyError(f"{len(found)} records of {bench} at {key}, expected one")
+            lowest, name = least(found[0], prefix)
+            lines += [f"     - {cell(lowest)}", f"     - {name}"]
     return "\n".join(lines) + "\n"
 
 
@@ -109,13 +136,17 @@ def main(argv=None):
     parser.add_argument("--bench", required=True)
     parser.add_argument("--figures", required=True, help="figure names, with commas between them")
     parser.add_argument("--title", required=True)
+    parser.add_argument("--least", metavar="PREFIX", help="add the least figure whose name starts with PREFIX, and its name")
+    parser.add_argument("--corners", help="only these corners, with commas between them")
     args = parser.parse_args(argv)
     try:
         path = Path(args.output)
         if not path.is_file():
             raise StudyError(f"no file {path}")
         records = parse(path.read_text(), str(path))
-        print(table(records, args.bench, args.figures.split(","), args.title), end="")
+        figures = args.figures.split(",") if args.figures else []
+        corners = args.corners.split(",") if args.corners else None
+        print(table(records, args.bench, figures, args.title, args.least, corners), end="")
     except StudyError as failure:
         print(f"collect: {failure}", file=sys.stderr)
         return 1

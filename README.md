@@ -135,6 +135,8 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 `make studies` runs the short decks in `doc/studies/` that check the cases of the design review's second set (R2-1 and R2-3 in `doc/design_review.rst`). They run outside CI and print their figures.
 
+`make studies` then runs `make studies-bias`, the study of the bias reference (R4-1), which is described in `doc/studies/bias.rst`. It runs the benches of `doc/studies/bias/bias.toml` with `signoff sim --schematic` at the nine corners of the specification, once with the kit's res_xhigh_po model and once per corner with the body's temperature coefficient emulated, and writes `doc/studies/bias_tables.rst` with `python -m ladcc.studies.collect`. The factor of each corner comes from `python -m ladcc.studies.tempco factors`, and `python -m ladcc.studies.tempco check` compares the simulated resistor with the kit's equations at ss -40 C. The target fails when a run fails or when a row of the study's configuration is not met. It takes under a minute on four cores.
+
 ## Open items
 
 `signoff/pending` lists every row, cell and fault of the statement of work that is not met or not built yet. CI prints it. No release is cut while it holds a row.
