@@ -135,6 +135,8 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 `make studies` runs the short decks in `doc/studies/` that check the cases of the design review's second set (R2-1 and R2-3 in `doc/design_review.rst`). They run outside CI and print their figures.
 
+`make studies` also runs `make studies-amp`, the error amplifier study of build step 4a (`doc/studies/amp.rst`). It simulates the benches in `doc/studies/amp/` with `signoff sim` at the nine corners and 40 mismatch samples, on four cores in about half a minute, and rewrites the generated tables in `doc/studies/amp_tables.rst`. A failed run or a figure that is not a number stops it before the tables are replaced.
+
 ## Open items
 
 `signoff/pending` lists every row, cell and fault of the statement of work that is not met or not built yet. CI prints it. No release is cut while it holds a row.
