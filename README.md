@@ -137,6 +137,8 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 `make studies` then runs `make studies-bias`, the study of the bias reference (R4-1), which is described in `doc/studies/bias.rst`. It runs the benches of `doc/studies/bias/bias.toml` with `signoff sim --schematic` at the nine corners of the specification, once with the kit's res_xhigh_po model and once per corner with the body's temperature coefficient emulated, and writes `doc/studies/bias_tables.rst` with `python -m ladcc.studies.collect`. The factor of each corner comes from `python -m ladcc.studies.tempco factors`, and `python -m ladcc.studies.tempco check` compares the simulated resistor with the kit's equations at ss -40 C. The target fails when a run fails or when a row of the study's configuration is not met. It takes under a minute on four cores.
 
+`make studies` also runs `make studies-amp`, the error amplifier study of build step 4a (`doc/studies/amp.rst`). It simulates the benches in `doc/studies/amp/` with `signoff sim` at the nine corners and 40 mismatch samples, on four cores in about half a minute, and rewrites the generated tables in `doc/studies/amp_tables.rst`. A failed run or a figure that is not a number stops it before the tables are replaced.
+
 ## Open items
 
 `signoff/pending` lists every row, cell and fault of the statement of work that is not met or not built yet. CI prints it. No release is cut while it holds a row.
