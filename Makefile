@@ -111,6 +111,8 @@ AMP = build/studies/amp
 AMP_SIM = $(SIGNOFF) sim doc/studies/amp/amp.toml --schematic -j 4
 AMP_BIAS = cold:ss_cold,ff_cold,sf_cold,fs_cold:30u typical:tt:40u hot:ss_hot,ff_hot,sf_hot,fs_hot:50u
 AMP_TABLE = $(PYTHON) -m ladcc.studies.collect
+AMP_REAL = $(SIGNOFF) sim doc/studies/amp/amp_real.toml servo --schematic -j 4 --at vy=0.75 --at vout=0.49,0.75,1.0
+AMP_FIGURES = gain_db,ugf_mhz,pm_deg,gain_1meg,tail_mv,idd_ua,total_ua,load_ff
 
 studies-amp: venv
 	rm -rf $(AMP)
@@ -120,20 +122,29 @@ studies-amp: venv
 	for group in $(AMP_BIAS); do \
 		set -- $$(echo $$group | tr : ' '); \
 		for vy in 0.75 0.9; do \
-			$(AMP_SIM) servo --corner $$2 --at ib=$$3 --at vy=$$vy --at vout=0.49,0.75,1.0 --out $(AMP)/servo_$$1_$$vy > $(AMP)/servo_$$1_$$vy.txt || exit 1; \
+			$(AMP_SIM) servo --corner $$2 --at ib=$$3 --at vy=$$vy --at vout=0.49,0.75,1.0 --at rtc=1 --out $(AMP)/servo_$$1_$$vy > $(AMP)/servo_$$1_$$vy.txt || exit 1; \
 		done; \
-		$(AMP_SIM) range --corner $$2 --at ib=$$3 --at vy=0.75,0.9 --out $(AMP)/range_$$1 > $(AMP)/range_$$1.txt || exit 1; \
+		$(AMP_SIM) range --corner $$2 --at ib=$$3 --at vy=0.75,0.9 --at rtc=1 --out $(AMP)/range_$$1 > $(AMP)/range_$$1.txt || exit 1; \
+		$(AMP_REAL) --corner $$2 --at ib=$$3 --at rtc=1 --out $(AMP)/real_$$1 > $(AMP)/real_$$1.txt || exit 1; \
 	done
-	$(AMP_SIM) servo --corner ss_cold,sf_cold,ss_hot --at ib=30u,40u,50u --at vy=0.75 --at vout=0.75 --out $(AMP)/spread > $(AMP)/spread.txt
-	$(AMP_SIM) offset --corner tt --samples 40 --at ib=40u --at vy=0.75 --out $(AMP)/offset > $(AMP)/offset.txt
+	$(AMP_SIM) servo --corner ss_cold,sf_cold,ss_hot --at ib=30u,40u,50u --at vy=0.75 --at vout=0.75 --at rtc=1 --out $(AMP)/spread > $(AMP)/spread.txt
+	$(AMP_SIM) offset --corner tt --samples 40 --at ib=40u --at vy=0.75 --at rtc=1 --out $(AMP)/offset > $(AMP)/offset.txt
+
+	# the real reference again with the resistor's temperature coefficient emulated, one corner at a time
+	$(PYTHON) -m ladcc.studies.tempco factors signoff/ladcc.limits.toml > $(AMP)/factors.txt
+	while read corner factor; do \
+		case $$corner in tt) ib=40u ;; *_cold) ib=30u ;; *) ib=50u ;; esac; \
+		$(AMP_REAL) --corner $$corner --at ib=$$ib --at rtc=$$factor --out $(AMP)/emulated_$$corner > $(AMP)/emulated_$$corner.txt || exit 1; \
+		cat $(AMP)/emulated_$$corner.txt >> $(AMP)/emulated.txt; \
+	done < $(AMP)/factors.txt
 
 	for vy in 0.75 0.9; do cat $(AMP)/servo_cold_$$vy.txt $(AMP)/servo_typical_$$vy.txt $(AMP)/servo_hot_$$vy.txt > $(AMP)/servo_$$vy.txt; done
 	cat $(AMP)/range_cold.txt $(AMP)/range_typical.txt $(AMP)/range_hot.txt > $(AMP)/range.txt
 	echo >> $(AMP)/tables.rst
-	$(AMP_TABLE) $(AMP)/servo_0.75.txt --bench servo --figures gain_db,ugf_mhz,pm_deg,gain_1meg,tail_mv,idd_ua,total_ua,load_ff \
+	$(AMP_TABLE) $(AMP)/servo_0.75.txt --bench servo --figures $(AMP_FIGURES) \
 		--title "Amplifier at Vy = 0.75 V (make studies-amp, bench servo)" >> $(AMP)/tables.rst
 	echo >> $(AMP)/tables.rst
-	$(AMP_TABLE) $(AMP)/servo_0.9.txt --bench servo --figures gain_db,ugf_mhz,pm_deg,gain_1meg,tail_mv,idd_ua,total_ua,load_ff \
+	$(AMP_TABLE) $(AMP)/servo_0.9.txt --bench servo --figures $(AMP_FIGURES) \
 		--title "Amplifier at Vy = 0.9 V (make studies-amp, bench servo)" >> $(AMP)/tables.rst
 	echo >> $(AMP)/tables.rst
 	$(AMP_TABLE) $(AMP)/range.txt --bench range --figures peak_db,out_low_v,out_high_v \
@@ -150,6 +161,13 @@ studies-amp: venv
 	echo >> $(AMP)/tables.rst
 	$(AMP_TABLE) $(AMP)/spread.txt --bench servo --figures tail_mv,tail_vov_mv,ugf_mhz,pm_deg,gain_1meg,rx_ohm \
 		--title "Bias spread at the slow corners (make studies-amp, bench servo)" >> $(AMP)/tables.rst
+	cat $(AMP)/real_cold.txt $(AMP)/real_typical.txt $(AMP)/real_hot.txt > $(AMP)/real.txt
+	echo >> $(AMP)/tables.rst
+	$(AMP_TABLE) $(AMP)/real.txt --bench servo --figures $(AMP_FIGURES),rx_ohm \
+		--title "Amplifier fed by bias_tr, kit resistor model (make studies-amp, bench servo of amp_real.toml)" >> $(AMP)/tables.rst
+	echo >> $(AMP)/tables.rst
+	$(AMP_TABLE) $(AMP)/emulated.txt --bench servo --figures $(AMP_FIGURES),rx_ohm \
+		--title "Amplifier fed by bias_tr, resistor coefficient emulated (make studies-amp, bench servo of amp_real.toml)" >> $(AMP)/tables.rst
 	cp $(AMP)/tables.rst doc/studies/amp_tables.rst
 
 clean:

@@ -3,7 +3,7 @@
 vsupply vdd 0 {vdd}
 vy inp 0 {vy}
 
-xbias ibias vdd 0 amp_bias
+xbias ibias vdd 0 amp_bias rtc={rtc}
 xdut inp out out vdd 0 ibias amp
 
 * node a load

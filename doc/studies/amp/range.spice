@@ -4,7 +4,7 @@ vsupply vdd 0 {vdd}
 vy inn 0 {vy}
 vin inp inn dc 0
 
-xbias ibias vdd 0 amp_bias
+xbias ibias vdd 0 amp_bias rtc={rtc}
 xdut inp inn out vdd 0 ibias amp
 
 * node a load

@@ -5,7 +5,7 @@ vmeter vdd vdda 0
 vy y 0 {vy}
 vtarget target 0 {vout}
 
-xbias ibias vdd 0 amp_bias
+xbias ibias vdd 0 amp_bias rtc={rtc}
 xdut inp inn out vdda 0 ibias amp
 
 * loop broken at inn
