@@ -101,7 +101,7 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - With a 0.1 us ramp a PMOS-input amplifier conducts only above about 1.32 V (ss -40 C), and node A then slews about 0.7 V at about 6 V/us, so Idd read at the end of the ramp is 0.6 to 0.7 of its final value in a healthy circuit.
      - medium
      - The locked ``startup`` row reads the supply current 10 us after the ramp ends, over the operating point at full supply.
-     - Not built yet, steps 4a and 4c (open rows ``ladcc:spec:startup`` and ``unbuilt:topology_study``).
+     - For the reference alone, ``make studies-bias`` (bench ``tr_start`` of ``doc/studies/bias/bias.toml``) reads the supply current 10 us after a 0.1 us and a 100 us ramp at the nine corners with both resistor models, and the ratio lies in 0.999 to 1.002 (``doc/studies/bias.rst``). The conveyor's own row is not built yet, step 4c (open rows ``ladcc:spec:startup`` and ``unbuilt:topology_study``).
    * - R4-1
      - The threshold-referenced reference is starved at -40 C. Its cascode keeps 1.5 - 0.998 - 0.481 = 21 mV of Vds at sf -40 C against a Vdsat of 284 mV, the sensing device carries 10 to 11 uA instead of IB, IB follows the supply at about 2 %/%, and the start-up device never releases.
      - high
@@ -111,7 +111,7 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - No Vy serves both the battery sink and a PMOS-input amplifier's tail at sf -40 C. The sink needs Vy of at least 0.81 V, which leaves the tail 0.07 V against the 0.28 V that a tail copied from the reference needs.
      - high
      - The error amplifier is NMOS-input with a PMOS mirror load, with its tail in weak inversion from a low-Vdsat copy. Node B gets room from a wide battery sink and a wider PMOS follower before Vy is raised.
-     - Not built yet, step 4a. The NMOS pair test cell ``pair_n2d`` (about 20 um2 per device, ``AB/BA``) passes DRC, LVS and extraction in ``signoff run``.
+     - ``make studies-amp`` (``doc/studies/amp.rst``). The NMOS-input amplifier fed by ``bias_tr`` keeps at least 87.7 mV of tail margin at Vy = 0.75 V at every corner with both resistor models (least at fs -40 C), and 233 mV or more at Vy = 0.9 V with the ideal bias. The NMOS pair test cell ``pair_n2d`` passes DRC, LVS and extraction in ``signoff run``, but the pair chosen in the study (2.5/1 um fingers) still needs a cell of its own. Node B's room is for step 4b (open row ``unbuilt:topology_study``).
    * - R4-3
      - A 10 mV limit on the change of Vx - Vy over the swing fails a working loop. Node A moves 0.25 to 0.27 V over the swing and a single-stage amplifier of gain near 8 turns that into 16 to 34 mV, while the same loop holds \|Zx\| near 23 Ohm at 1 MHz.
      - high
@@ -121,6 +121,6 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - The X-resistance budget gave 170 Ohm open-loop at 100 uA where 1/((21 + 16) /V x 100 uA) = 270 Ohm, and checked the corner of lowest IB instead of lowest gm (ss 85 C). With a loop gain of 3.7 there, Rx is about 71 Ohm.
      - low
      - The figure is corrected, and the budget is checked at ss 85 C with the resistor's temperature coefficient both dropped and emulated.
-     - Not built yet, steps 4b and 5.
+     - ``make studies-amp``, bench ``servo`` of ``doc/studies/amp/amp_real.toml`` (``doc/studies/amp.rst``, section "Bias reference"). At ss 85 C the simulated open-loop r0 is 386 Ohm (gm/Id of 13.9 /V for the native and 12.1 /V for the PMOS, below the plan's 21 and 16), the loop gain at 1 MHz is 5.55 with the kit's resistor model and 6.40 with the coefficient emulated, and \|Zx\| is 68.3 and 59.4 Ohm. The budget on the conveyor itself is for steps 4b and 5.
 
 The reviews found the rest of the plan sound. This includes the CCII+ sign convention of the mirrors, the gate-voltage table (reproduced within 10 mV), the offset scaling with area against the PDK mismatch coefficients and the noise estimate of 11 to 12 pA/rtHz. It also includes the 318 MHz load pole behind the 20 MHz transimpedance row, the loop polarity outside the amplifier's input range, the damped R-L impedance at X, the mismatch models of all three device types, the LVS and DRC faults, and the kT/C and MIM matching arithmetic of the SAR ADC.

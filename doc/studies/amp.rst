@@ -201,12 +201,38 @@ The simulated r0 is higher than the plan's 270 Ohm. At 100 uA the native followe
 
 The budget leaves out the native's body transconductance and assumes that node B follows A exactly. The body term (0.10 mS at ss 85 C) adds to the conductance at X and can only lower \|Zx\|.
 
-The amplifier's bias contains no resistor, so the kit's res_xhigh_po model and the emulated temperature coefficient give the same figures here. The reference's spread enters when the real reference replaces the ideal current, and every figure then has to be run with both resistor models.
+With the ideal bias the kit's res_xhigh_po model and the emulated temperature coefficient give the same figures. The runs with the chosen reference below take the reference's spread in with both resistor models.
 
 Bias reference
 --------------
 
-The ideal current is the subcircuit ``amp_bias`` (ports IBIAS, VDD, VSS) in ``doc/studies/amp/bias_ideal.spice``, a current source of ``{ib}`` from VDD into IBIAS. Every bench instantiates it as ``xbias ibias vdd 0 amp_bias``. The real reference is connected by pointing the ``schematic`` line of the ``amp_bias`` cell in ``doc/studies/amp/amp.toml`` at a netlist whose subcircuit ``amp_bias`` has the same ports and sources its copy of IB into IBIAS. The benches keep ``{ib}`` for the node-A load, which stands for the X-stage current.
+The ideal current is the subcircuit ``amp_bias`` (ports IBIAS, VDD, VSS) in ``doc/studies/amp/bias_ideal.spice``, a current source of ``{ib}`` from VDD into IBIAS. Every bench instantiates it as ``xbias ibias vdd 0 amp_bias rtc={rtc}``. The ideal source ignores ``rtc``, so the ideal runs pass ``--at rtc=1``.
+
+``doc/studies/amp/amp_real.toml`` runs the ``servo`` bench with ``amp_bias`` taken from ``doc/studies/amp/bias_real.spice``, where the first output of ``bias_tr`` ("Bias reference", ``doc/studies/bias.rst``) feeds IBIAS and its second output a spare diode. ``rtc`` then scales the length of the reference's resistor, once at 1 (the kit's model) and once at the emulated factor of each corner's temperature. The benches keep ``{ib}`` at 30, 40 or 50 uA for the node-A load, which stands for the X-stage current. The last two tables of the generated file hold these runs.
+
+.. list-table:: Amplifier fed by bias_tr, output at 0.49 to 1.0 V, Vy = 0.75 V (make studies-amp, amp_real.toml)
+   :header-rows: 1
+
+   * - Figure
+     - Kit resistor model
+     - Coefficient emulated
+   * - loop gain at 1 MHz, least (corner)
+     - 5.55 (ss 85 C)
+     - 6.38 (ss -40 C)
+   * - \|Zx\| at 1 MHz, largest (corner)
+     - 68.3 Ohm (ss 85 C)
+     - 59.4 Ohm (ss 85 C)
+   * - phase margin in unity feedback
+     - 68.9 to 73.8 degrees
+     - 68.5 to 74.6 degrees
+   * - tail margin, least (corner)
+     - 87.7 mV (fs -40 C)
+     - 95.6 mV (fs -40 C)
+   * - supply current with the reference, largest
+     - 218 uA (ff -40 C)
+     - 219 uA (ff 85 C)
+
+The reference gives the amplifier less current at ss 85 C with the kit's flat resistor (33.3 uA) than with the coefficient emulated (39.6 uA), so that corner sets the least loop gain as sign-off sees it. \|Zx\| then stays at most 68.3 Ohm against the specification's 100 Ohm, and the loop gain at 1 MHz at or above 5.5, above the 4.5 that finding DR-4 of "Design review of the architecture" asks for. At fs -40 C the reference gives 46.6 uA instead of the 30 uA assumed for the cold corners, which narrows the tail margin to 87.7 mV, still above the 50 mV gate.
 
 Misses and limits
 -----------------
@@ -215,7 +241,7 @@ No gate is missed at the expected bias or over the bias spread. The following po
 
 * At Vy = 0.9 V the lower edge of the output range rises to 0.449 to 0.600 V. With the output held at 0.49 V the DC gain then falls to 21.3 dB at ff 85 C and 19.4 dB at sf 85 C, while the loop gain at 1 MHz stays at 7.15 and 6.02. Node A sits at 0.74 to 0.99 V at rest with Vy = 0.9 V (``a_v``), so it reaches the edge only if the swing pulls it more than 0.16 V (ff 85 C) or 0.14 V (sf 85 C) below rest. Step 4b must confirm this with the real X stage.
 * The output range at Vy = 0.75 V clears 0.49 V by 14 mV at sf 85 C.
-* The tail margin falls to 94.5 mV at ss -40 C if the reference gives 50 uA there.
+* With the chosen reference the tail margin is least at fs -40 C, 87.7 mV with the kit's resistor model.
 * The pair test cell ``pair_n2d`` is drawn with 5/0.5 um fingers, so the pair chosen here (2.5/1 um) needs its own cell before the conveyor layout.
 * The phase margin is that of the amplifier with the node-A load. The follower and the X node add phase in the conveyor's loop, and the locked ``phase_margin`` row judges that loop.
 * Offset sigma comes from 40 samples only, as the locked row takes it.
