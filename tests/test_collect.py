@@ -94,3 +94,38 @@ def test_corners_are_kept_and_checked():
 def test_verdicts_of_study_rows_are_skipped():
     text = "b tt: x=1\nrow tr_margin, met on the schematic: 150.6 mV (at least 50) at fs_cold rtc=1.0\n"
     assert [record.key for record in collect.parse(text)] == ["tt"]
+
+
+SIM = """loop tt rtc=1.0 vy=0.75: pm_deg=72.791, ugf_mhz=5.4242
+row phase_margin, met on the schematic: 72.7914 deg (at least 55) at tt rtc=1.0 vy=0.75
+row swing_gain_min, missed on the schematic: 0.716661 (at least 0.95) at sf_cold rtc=1.0 vy=0.75
+Not a sign-off. Schematic of ccii; runs in build/x/spec
+"""
+
+
+def test_verdicts_are_read():
+    assert collect.verdicts(SIM) == [
+        ("phase_margin", "met", "72.7914 deg (at least 55) at tt rtc=1.0 vy=0.75"),
+        ("swing_gain_min", "missed", "0.716661 (at least 0.95) at sf_cold rtc=1.0 vy=0.75")]
+    text = collect.verdict_table(collect.verdicts(SIM), "demo")
+    assert "   * - swing_gain_min\n     - missed\n" in text
+
+
+@pytest.mark.parametrize("text, message", [
+    (SIM.replace("Not a sign-off.", "SIGNOFF ERROR:"), "cannot read"),
+    ("\n".join(SIM.splitlines()[:-1]), "not the whole output"),
+    (SIM + SIM, "not the whole output"),
+    (SIM.replace("met on the schematic", "not measured", 1), "was not measured"),
+    (SIM.replace("met on the schematic", "unknown", 1), "cannot read the row"),
+    (SIM.replace("pm_deg=72.791", "ngspice: Error: no such vector"), "cannot read"),
+])
+def test_incomplete_output_fails_the_check(text, message):
+    with pytest.raises(StudyError, match=message):
+        collect.verdicts(text)
+
+
+def test_check_passes_with_missed_rows(tmp_path):
+    output = tmp_path / "sim.txt"
+    output.write_text(SIM)
+    assert collect.main([str(output), "--check"]) == 0
+    assert collect.main([str(output), "--rows"]) == 1

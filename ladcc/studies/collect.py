@@ -10,6 +10,7 @@ SPREAD = re.compile(r"^(?P<low>\S+)\.\.(?P<high>[^(\s]+)\(sigma (?P<sigma>\S+)\)
 QUIET = ("Not a sign-off.",)
 # a verdict of a [[spec]] row of the study's own configuration
 ROW = re.compile(r"^row [\w.-]+, ")
+VERDICT = re.compile(r"^row (?P<name>[\w.-]+), (?P<status>met|missed|measured|not measured)(?: on the schematic)?: (?P<detail>.+)$")
 
 
 class StudyError(RuntimeError):
@@ -130,20 +131,62 @@ def table(records, bench, figures, title, prefix=None, corners=None):
     return "\n".join(lines) + "\n"
 
 
+def verdicts(text, source="output"):
+    """(row, status, detail) of every row verdict that one `signoff sim` printed.
+
+    The output must be whole: every run gave figures, every row was measured, and the closing line is there.
+    """
+    parse(text, source)
+    lines = [line.strip() for line in text.splitlines()]
+    if sum(line.startswith(QUIET) for line in lines) != 1:
+        raise StudyError(f"{source} is not the whole output of one signoff sim")
+    found = []
+    for line in lines:
+        if ROW.match(line):
+            match = VERDICT.match(line)
+            if not match:
+                raise StudyError(f"{source}: cannot read the row {line!r}")
+            if match["status"] == "not measured":
+                raise StudyError(f"{source}: row {match['name']} was not measured: {match['detail']}")
+            found.append((match["name"], match["status"], match["detail"]))
+    return found
+
+
+def verdict_table(found, title):
+    if not found:
+        raise StudyError("no row verdicts")
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", "", "   * - row", "     - status", "     - worst value"]
+    for name, status, detail in found:
+        lines += [f"   * - {name}", f"     - {status}", f"     - {detail}"]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ladcc.studies.collect")
-    parser.add_argument("output", help="what signoff sim printed, saved to a file")
-    parser.add_argument("--bench", required=True)
-    parser.add_argument("--figures", required=True, help="figure names, with commas between them")
-    parser.add_argument("--title", required=True)
+    parser.add_argument("output", nargs="+", help="what signoff sim printed, saved to a file")
+    parser.add_argument("--bench")
+    parser.add_argument("--figures", help="figure names, with commas between them")
+    parser.add_argument("--title")
     parser.add_argument("--least", metavar="PREFIX", help="add the least figure whose name starts with PREFIX, and its name")
     parser.add_argument("--corners", help="only these corners, with commas between them")
+    parser.add_argument("--check", action="store_true", help="only require each file to be the whole output of a signoff sim whose runs all gave figures")
+    parser.add_argument("--rows", action="store_true", help="a table of the row verdicts in place of a bench's figures")
     args = parser.parse_args(argv)
     try:
-        path = Path(args.output)
-        if not path.is_file():
-            raise StudyError(f"no file {path}")
-        records = parse(path.read_text(), str(path))
+        paths = [Path(name) for name in args.output]
+        for path in paths:
+            if not path.is_file():
+                raise StudyError(f"no file {path}")
+        if args.check or args.rows:
+            found = [verdict for path in paths for verdict in verdicts(path.read_text(), str(path))]
+            if args.rows:
+                if not args.title:
+                    raise StudyError("--rows needs --title")
+                print(verdict_table(found, args.title), end="")
+            return 0
+        if not (args.bench and args.figures is not None and args.title):
+            raise StudyError("a table needs --bench, --figures and --title")
+        records = [record for path in paths for record in parse(path.read_text(), str(path))]
         figures = args.figures.split(",") if args.figures else []
         corners = args.corners.split(",") if args.corners else None
         print(table(records, args.bench, figures, args.title, args.least, corners), end="")

@@ -1,0 +1,230 @@
+Conveyor topology study
+=======================
+
+The study compares class-AB CCII+ candidates for the conveyor before sizing starts, as "LADCC architecture", section "Conveyor", subsection "Topology study", asks. Every candidate is simulated from its schematic at the nine corners of the specification, with the threshold-referenced reference ``bias_tr`` of the bias study and the error amplifier ``amp`` of step 4a as they stand, once with the kit's res_xhigh_po model (rtc = 1) and once with the body's temperature coefficient emulated (rtc from ``python -m ladcc.studies.tempco factors``, as in the bias study).
+
+Both port currents are taken positive into the port, as in "LADCC architecture", section "Ports". A correct CCII+ then gives Iz = Ix, so a current pushed into X draws the same current into Z from its load, and the current gain reads +1 (``phase_deg`` near 0 at 100 kHz).
+
+Candidate interface
+-------------------
+
+A candidate is one file ``doc/studies/topology/ccii_NAME.spice``. It defines ``ccii_core`` with the ports X, Y, Z, VDD, VSS, AO and AI and the parameter rtc, and ``ccii``, which only joins AO and AI into node A. AO is the error amplifier's output and AI the gate of the native follower. The benches probe the fixed names ``xbias``, ``xamp``, ``XNAT``, ``XPFOL`` and the nets ``b`` and ``ai`` inside ``ccii_core``. The line ``* kx = NUMBER`` directly above ``.subckt ccii_core`` gives the design ratio of X-stage current to IB. A candidate may add a line ``* vy = NUMBER`` to run at another Y voltage (0.75 V when it is absent).
+
+A candidate is chosen with ``-D candidate=NAME`` on ``signoff sim doc/studies/topology/topology.toml``. ``make studies-topology`` runs every candidate file that exists in the folder.
+
+Testbenches
+-----------
+
+Every bench instantiates ``xdut x y z vdd 0 ccii rtc={rtc}``, takes its supply from ``{vdd}`` and Y from ``{vy}``. Z goes into 1 kOhm to 0.75 V unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Configuration
+     - Figures
+   * - ``op``
+     - X open, Z held at ``{vz}`` (0.5, 0.75 and 1.0 V)
+     - ``margin_DEVICE`` (Vds - Vdsat in mV of every MOS device), ``least_margin``, ``ix_ratio`` (current of XNAT over kx IB, with IB the current of the reference's XMSENSE), ``offset_mv`` (Vx - Vy), ``idd_ma``, ``iz_ua`` (quiescent current into Z), ``a_v``, ``b_v``
+   * - ``current``
+     - AC current into X
+     - ``gain`` (\|Iz/Ix\| at 100 kHz), ``bw_mhz`` (-3 dB from that value), ``peak_db`` (largest \|Iz/Ix\| above 100 kHz over the 100 kHz value, at least 0), ``phase_deg``
+   * - ``ports``
+     - each port driven in turn, the others held
+     - ``rx_ohm`` (\|Vx/Ix\| at 1 MHz), ``ry_kohm`` (1 MHz), ``rz_kohm`` (100 kHz)
+   * - ``tia``
+     - AC current into X, 1 kOhm and 0.5 pF at Z
+     - ``bw_mhz``, ``zt_kohm`` (transimpedance at 100 kHz)
+   * - ``swing``
+     - DC sweep of Ix over plus and minus 0.5 mA, then an operating point and a short AC run at -0.5, -0.25, 0, 0.25 and 0.5 mA
+     - ``gain_min``, ``gain_max`` (chord gain (Iz(Ix) - Iz(0))/Ix), ``ss_m050`` to ``ss_p050`` (\|Iz/Ix\| at 100 kHz), ``rx_m050`` to ``rx_p050`` and their largest ``rx_ohm`` (\|Vx/Ix\| at 1 MHz), ``dvx_m050_mv`` to ``dvx_p050_mv`` (change of Vx - Vy from Ix = 0), ``a_m050_v`` and ``b_m050_v`` and so on, ``least_margin_m050`` and so on, ``sweep_apart_ua``
+   * - ``loop``
+     - AC at Y, X open
+     - ``pm_deg`` and ``ugf_mhz`` of T = H/(1 - H) with H = Vx/Vy, ``pm_probe_deg`` and ``ugf_probe_mhz`` from a probe at node A, ``crossings``
+   * - ``startup``
+     - VDD ramped from 0 V in ``{ramp_us}`` (0.1 and 100 us), then held for 10 us
+     - ``idd_ratio`` (supply current at the end of the hold over the operating point at full supply)
+
+Device names are not known to a fixed deck, so ``op`` and ``swing`` are command benches. ``python -m ladcc.studies.margins`` walks the netlist from ``ccii`` down to every kit MOS device, replaces each control line ``margins LABEL`` of the deck by prints of that device's vds and vdsat, runs ngspice on the deck with the run's header and netlist, and prints the figures. The kit's pfet reports vds and vdsat with the n-channel sign, so one formula serves both polarities. The four start-up devices of the reference (XMPULL1, XMPULL2, XMDETECT and XMSTART) are left out, as in the bias study, because they are not meant to be saturated. ``signoff sim`` shows at most 30 figures of a run, so every figure, each device's margin included, is also written to ``figures.txt`` in the run's folder as a line of bench ``op-all`` or ``swing-all``, which the tables read.
+
+``sweep_apart_ua`` is the largest difference of Iz between the DC sweep and the operating points at the five currents. It would show a second DC solution.
+
+The phase margin is the least margin over every unity crossing of \|T\|, with the phase unwrapped by ngspice (``cph``) and folded into -180 to 180 degrees, so that a loop of the wrong sign reads near 0. ``python -m ladcc.studies.loop`` finds the crossings in what the deck writes with ``wrdata``. The probe method instantiates ``ccii_core`` twice with AO and AI apart, one copy with a voltage injected in series and one with a current injected into AI, and combines the two returns by Middlebrook's formula T = (Tv Ti - 1)/(Tv + Ti + 2). The H method holds on an extracted netlist, and the probe method checks it.
+
+Study rows
+----------
+
+``topology.toml`` includes the specification, so every row of the specification whose bench the study runs is judged in each run. It adds two rows of its own for the topology study's gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - device_margin
+     - ``op.least_margin`` at Z = 0.5, 0.75 and 1.0 V
+     - at least 50 mV
+   * - x_stage_current
+     - ``op.ix_ratio`` at the same points
+     - 0.7 to 1.4
+
+A missed row is a result of the study. ``signoff sim`` exits with 1 for it, so the make target accepts that exit only when ``python -m ladcc.studies.collect --check`` finds the output whole, with figures from every run and every row measured.
+
+Candidate 1: diode-connected mirrors
+------------------------------------
+
+``ccii_diode.spice`` is the conveyor of the first plan. The native follower XNAT (gate on AI) and the PMOS follower XPFOL (gate on b, own well on X) are joined at X. The floating battery between A and b holds a native replica XNREP and a PMOS diode XPREP (own well on its source m) at 1/kx of the followers' widths, both carrying IB. XNREP's drain goes into XPRD, a diode at 1/kx of the top mirror input, so that its Vds equals that of XNAT. XSINK, a copy of the IBN2 diode XNBIAS, sinks IB at b. The amplifier takes IBN1, with INP on Y and INN on X, so a rise of X pulls A down. Each follower drain goes into a diode-connected 1:1 mirror, and the two outputs join at Z. The dominant-pole capacitor is the amplifier's own, on AO. kx is 2.5, so the X stage carries 100 uA at 40 uA of IB.
+
+.. list-table:: Devices of ccii_diode
+   :header-rows: 1
+
+   * - Instance
+     - Device
+     - W/L per finger (um)
+     - Fingers
+     - Function
+   * - XNAT
+     - nfet_03v3_nvt
+     - 5/0.5
+     - 8
+     - native follower
+   * - XPFOL
+     - pfet_01v8_lvt
+     - 5/0.35
+     - 30
+     - PMOS follower, well on X
+   * - XNREP
+     - nfet_03v3_nvt
+     - 4/0.5
+     - 4
+     - battery native replica
+   * - XPREP
+     - pfet_01v8_lvt
+     - 5/0.35
+     - 12
+     - battery PMOS diode, well on m
+   * - XPRD
+     - pfet_01v8_lvt
+     - 5/0.35
+     - 12
+     - replica of the top mirror input at XNREP's drain
+   * - XNBIAS, XSINK
+     - nfet_01v8_lvt
+     - 10/1
+     - 16 each
+     - diode on IBN2 and the battery sink
+   * - XPIN, XPOUT
+     - pfet_01v8_lvt
+     - 5/0.35
+     - 30 each
+     - top mirror
+   * - XNIN, XNOUT
+     - nfet_01v8_lvt
+     - 5/0.35
+     - 16 each
+     - bottom mirror
+   * - xbias, xamp
+     - ``bias_tr``, ``amp``
+     -
+     -
+     - reference and error amplifier
+
+The small-signal rows hold at every corner with the kit's resistor model, except the X resistance at ss 85 C. The full swing, the device margin and the X-stage current are missed, as the feasibility runs of the first plan predicted.
+
+.. list-table:: ccii_diode over the nine corners (make studies-topology)
+   :header-rows: 1
+
+   * - Figure
+     - Kit resistor model
+     - Coefficient emulated
+     - Limit
+   * - least device margin at rest
+     - 1.2 mV (fs 85 C, XPRD) to 182 mV
+     - 4.9 mV (fs 85 C, XPRD) to 167 mV
+     - at least 50 mV
+   * - ix_ratio
+     - 0.656 (ss -40 C) to 1.20 (fs 85 C)
+     - 0.665 (ss -40 C) to 1.16 (ff 85 C)
+     - 0.7 to 1.4
+   * - Iz/Ix at 100 kHz
+     - 0.975 to 1.040
+     - 0.978 to 1.070 (fs -40 C)
+     - 0.95 to 1.05
+   * - Iz/Ix bandwidth
+     - 458 to 675 MHz
+     - 435 to 622 MHz
+     - at least 150 MHz
+   * - peaking
+     - 0 dB
+     - 0 dB
+     - at most 1 dB
+   * - \|Vx/Ix\| at 1 MHz
+     - 29.6 to 104.3 Ohm (ss 85 C)
+     - 37.0 to 100.3 Ohm (ss -40 C)
+     - at most 100 Ohm
+   * - transimpedance bandwidth
+     - 242 to 280 MHz
+     - 232 to 283 MHz
+     - at least 20 MHz
+   * - supply current
+     - 0.310 to 0.609 mA
+     - 0.262 to 0.686 mA
+     - at most 1.5 mA
+   * - chord gain, least and greatest
+     - 0.717 (sf -40 C) and 1.099 (fs 85 C)
+     - 0.718 (sf -40 C) and 1.090 (fs -40 C)
+     - 0.95 to 1.05
+   * - \|Vx/Ix\| over the swing, largest
+     - 45.4 to 283.9 Ohm (sf -40 C)
+     - 50.6 to 286.3 Ohm (sf -40 C)
+     - at most 100 Ohm
+   * - phase margin, H method
+     - 70.5 to 76.3 degrees
+     - 70.1 to 77.0 degrees
+     - at least 55 degrees
+   * - start-up ratio, both ramps
+     - 0.9997 to 1.0006
+     - 0.9992 to 1.0010
+     - 0.95 to 1.05
+
+At tt the two loop methods give 72.79 and 72.98 degrees of phase margin and 5.42 and 5.50 MHz of unity-gain frequency. Over the nine corners they differ by at most 0.25 degrees and 2.0 %, which is close enough to catch a wrong sign or a factor of 2 in frequency.
+
+What fails, and why:
+
+* The PMOS diodes XPRD, XPREP and XPIN keep only 1 to 5 mV of Vds - Vdsat at fs 85 C. A diode-connected LVT PMOS in weak inversion there has \|Vgs\| close to its own Vdsat, so the row counts it as out of saturation although the diode conducts as intended. XPFOL has 25.5 mV at fs -40 C with the kit model, and XSINK 59.7 mV at sf -40 C (node b at 105 mV).
+* The X stage carries 0.656 to 0.664 times kx IB at ss -40 C and sf -40 C and 1.20 times at fs 85 C. The battery's PMOS is a diode at about 0.4 to 0.65 V of Vds while XPFOL sees about 0.2 V, which is finding R3-3 of "Design review of the architecture", section "Second round".
+* The least chord gain is 0.72 to 0.79 and the greatest reaches 1.10, and the small-signal Iz/Ix falls to 0.45 to 0.56 at -0.5 mA. The followers leave saturation at the ends of the swing (XPFOL at +0.25 and +0.5 mA, XNAT or XPOUT at -0.5 mA at the hot corners), and the diode mirrors copy with the Vds of their inputs and not of Z. At ss, sf and fs -40 C the amplifier output reaches its rails, the loop opens, and \|Vx/Ix\| reaches 186 to 286 Ohm.
+* \|Vx/Ix\| at rest reaches 104.3 Ohm at ss 85 C with the kit model and 100.3 Ohm at ss -40 C with the coefficient emulated, because the X stage runs at 77 and 48 uA there.
+* The quiescent current into Z is -143 to +19 uA with Z held at 0.5 to 1.0 V, because the output resistance at Z is only 5.0 to 12.9 kOhm with L = 0.35 um mirrors. With the coefficient emulated that moves Iz/Ix at 100 kHz to 1.070 at fs -40 C.
+
+.. include:: topology_tables.rst
+   :start-after: .. begin diode-rows
+   :end-before: .. end diode-rows
+
+The generated file holds every table of the candidate (``diode-op``, ``diode-cold``, ``diode-current``, ``diode-ports``, ``diode-tia``, ``diode-swing``, ``diode-swing_x``, ``diode-swing_nodes``, ``diode-swing_m050``, ``diode-swing_m025``, ``diode-swing_p025``, ``diode-swing_p050``, ``diode-loop`` and ``diode-startup``), each naming the command that made it.
+
+.. include:: topology_tables.rst
+   :start-after: .. begin diode-swing
+   :end-before: .. end diode-swing
+
+.. include:: topology_tables.rst
+   :start-after: .. begin diode-loop
+   :end-before: .. end diode-loop
+
+Candidate 2: held-drain mirrors
+-------------------------------
+
+Candidate 3
+-----------
+
+Runs
+----
+
+``make studies-topology`` (also run by ``make studies``) empties ``build/studies/topology/`` and runs ``make topology-NAME`` for every candidate file. For a candidate it reads kx from the file and runs
+
+``signoff sim doc/studies/topology/topology.toml op --schematic -j 4 -D candidate=NAME --at vy=0.75 --at kx=KX --at rtc=1 --out build/studies/topology/NAME/flat_op``
+
+``signoff sim doc/studies/topology/topology.toml current ports tia swing loop startup --schematic -j 4 -D candidate=NAME --at vy=0.75 --at rtc=1 --out build/studies/topology/NAME/flat``
+
+and the same two once per corner with ``--corner CORNER --at rtc=FACTOR`` and the folders ``emulated_op_CORNER`` and ``emulated_CORNER``. The op bench runs in its own call because only its deck reads kx. It then writes ``doc/studies/topology_tables.rst`` with ``python -m ladcc.studies.collect``. The first line of that file names the commit of the run, and each table names its command. The row table of each candidate comes from the runs with the kit's resistor model. The target fails when a run gives no figures, and takes about one minute per candidate on four cores.

@@ -139,6 +139,8 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 `make studies` also runs `make studies-amp`, the error amplifier study of build step 4a (`doc/studies/amp.rst`). It simulates the benches in `doc/studies/amp/` with `signoff sim` at the nine corners and 40 mismatch samples, on four cores in about half a minute, and rewrites the generated tables in `doc/studies/amp_tables.rst`. A failed run or a figure that is not a number stops it before the tables are replaced.
 
+`make studies` finally runs `make studies-topology`, the conveyor topology study of build step 4b (`doc/studies/topology.rst`). It runs the benches of `doc/studies/topology/topology.toml` for every candidate file `doc/studies/topology/ccii_NAME.spice`, at the nine corners with the kit's resistor model and with the emulated coefficient, and rewrites `doc/studies/topology_tables.rst`. A missed row is reported in the tables and does not stop the target, while a run that gives no figures does. It takes about a minute per candidate on four cores.
+
 ## Open items
 
 `signoff/pending` lists every row, cell and fault of the statement of work that is not met or not built yet. CI prints it. No release is cut while it holds a row.
