@@ -187,7 +187,12 @@ TOPO_TABLES = op cold current ports tia swing swing_x swing_nodes swing_m050 swi
 # tables of one candidate, $* being its name
 TOPO_ALL = $(TOPO)/$*/all.txt
 TOPO_op = $(TOPO_ALL) --bench op-all --figures ix_ratio,offset_mv,idd_ma,iz_ua,a_v,b_v --least margin_ --title '$* at the operating point (bench op)'
-TOPO_cold = $(TOPO_ALL) --bench op-all --corners ss_cold,sf_cold --figures margin_nat,margin_pfol,margin_nrep,margin_prep,margin_sink,margin_amp_tail,margin_pin,margin_nin --title '$* margins Vds - Vdsat at -40 C (mV, bench op)'
+# the devices of each candidate whose margins at -40 C finding R3-1 asks for
+TOPO_COLD_diode = nat pfol nrep prep sink amp_tail pin nin
+TOPO_COLD_held = nat pfol nrep prep nbin nsink amp_tail pin nin pcg ncg
+TOPO_COLD_third = nat pfol nrep prep bsink amp_tail mpin mnin cgp cgn
+comma = ,
+TOPO_cold = $(TOPO_ALL) --bench op-all --corners ss_cold,sf_cold --figures $(subst $() ,$(comma),$(TOPO_COLD_$*:%=margin_%)) --title '$* margins Vds - Vdsat at -40 C (mV, bench op)'
 TOPO_current = $(TOPO_ALL) --bench current --figures gain,bw_mhz,peak_db,phase_deg --title '$* current gain Iz/Ix (bench current)'
 TOPO_ports = $(TOPO_ALL) --bench ports --figures rx_ohm,ry_kohm,rz_kohm --title '$* port impedances (bench ports)'
 TOPO_tia = $(TOPO_ALL) --bench tia --figures bw_mhz,zt_kohm --title '$* transimpedance (bench tia)'
