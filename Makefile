@@ -182,10 +182,13 @@ TOPO_CANDIDATES = $(sort $(patsubst $(TOPO_DIR)/ccii_%.spice,%,$(wildcard $(TOPO
 TOPO_SIM = $(SIGNOFF) sim $(TOPO_DIR)/topology.toml --schematic -j 4
 TOPO_BENCHES = current ports tia swing loop startup
 TOPO_COLLECT = $(PYTHON) -m ladcc.studies.collect
-TOPO_TABLES = op cold current ports tia swing swing_x swing_nodes swing_m050 swing_m025 swing_p025 swing_p050 loop startup rows
+TOPO_TABLES = summary_flat summary_emulated op cold current ports tia swing swing_x swing_nodes swing_m050 swing_m025 swing_p025 swing_p050 loop startup rows
 
 # tables of one candidate, $* being its name
 TOPO_ALL = $(TOPO)/$*/all.txt
+TOPO_SUMMARY = op-all:least_margin:min,op-all:ix_ratio:min,op-all:ix_ratio:max,op-all:idd_ma:max,current:gain:min,current:gain:max,current:bw_mhz:min,current:peak_db:max,ports:rx_ohm:max,tia:bw_mhz:min,swing:gain_min:min,swing:gain_max:max,swing:rx_ohm:max,loop:pm_deg:min,startup:idd_ratio:min,startup:idd_ratio:max
+TOPO_summary_flat = $(TOPO_ALL) --summary $(TOPO_SUMMARY) --only rtc=1.0 --title '$* worst figures over the nine corners, kit resistor model'
+TOPO_summary_emulated = $(TOPO_ALL) --summary $(TOPO_SUMMARY) --unless rtc=1.0 --title '$* worst figures over the nine corners, coefficient emulated'
 TOPO_op = $(TOPO_ALL) --bench op-all --figures ix_ratio,offset_mv,idd_ma,iz_ua,a_v,b_v --least margin_ --title '$* at the operating point (bench op)'
 # the devices of each candidate whose margins at -40 C finding R3-1 asks for
 TOPO_COLD_diode = nat pfol nrep prep sink amp_tail pin nin

@@ -129,3 +129,29 @@ def test_check_passes_with_missed_rows(tmp_path):
     output.write_text(SIM)
     assert collect.main([str(output), "--check"]) == 0
     assert collect.main([str(output), "--rows"]) == 1
+
+
+SWEEP = "b tt rtc=1.0: x=2\nb ss_cold rtc=1.0: x=5\nb ss_cold rtc=1.18: x=7\n"
+
+
+def test_summary_keeps_the_worst_with_its_point():
+    records = collect.select(collect.parse(SWEEP), only="rtc=1.0")
+    text = collect.summary(records, ["b:x:max", "b:x:min"], "demo")
+    assert "     - 5\n     - ss_cold rtc=1.0" in text and "     - 2\n     - tt rtc=1.0" in text
+    assert "7" not in text
+
+
+def test_summary_of_the_other_points():
+    records = collect.select(collect.parse(SWEEP), unless="rtc=1.0")
+    assert collect.worst(records, "b", "x", "min") == (7.0, "ss_cold rtc=1.18")
+
+
+@pytest.mark.parametrize("only, unless, message", [("rtc", None, "cannot read the setting"), ("rtc=2", None, "no records left")])
+def test_bad_selection_fails(only, unless, message):
+    with pytest.raises(StudyError, match=message):
+        collect.select(collect.parse(SWEEP), only, unless)
+
+
+def test_garbled_summary_item_fails():
+    with pytest.raises(StudyError, match="expected BENCH:FIGURE"):
+        collect.summary(collect.parse(SWEEP), ["b:x"], "demo")

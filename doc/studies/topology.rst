@@ -212,19 +212,150 @@ The generated file holds every table of the candidate (``diode-op``, ``diode-col
    :start-after: .. begin diode-loop
    :end-before: .. end diode-loop
 
-Candidate 2: held-drain mirrors
--------------------------------
+.. include:: topology_held.rst
 
-Candidate 3
------------
+.. include:: topology_third.rst
+
+Comparison and choice
+---------------------
+
+The table gives the worst value of each figure over the nine corners for the three candidates, with the kit's resistor model first and the coefficient emulated in parentheses. Each value comes from the candidate's two summary tables in the generated file.
+
+.. list-table:: Worst figures over the nine corners (make studies-topology)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - diode
+     - held
+     - third
+   * - least device margin at rest
+     - at least 50 mV
+     - 1.2 (4.9) mV
+     - -78.9 (-81.6) mV, XPCG and XPRCG at fs 85 C
+     - -23.2 (-14.5) mV, XCGP at fs 85 C
+   * - X-stage current over kx IB
+     - 0.7 to 1.4
+     - 0.656 (0.665) to 1.20 (1.16)
+     - 0.960 (0.960) to 1.045 (1.047)
+     - 0.944 (0.953) to 1.31 (1.29)
+   * - Iz/Ix at 100 kHz
+     - 0.95 to 1.05
+     - 0.975 (0.978) to 1.040 (1.070)
+     - 0.974 (0.989) to 1.034 (1.022)
+     - 1.016 (1.023) to 1.063 (1.059)
+   * - Iz/Ix bandwidth
+     - at least 150 MHz (190 MHz on the schematic)
+     - 458 (435) MHz
+     - 240 (258) MHz
+     - 171 (178) MHz
+   * - \|Vx/Ix\| at 1 MHz
+     - at most 100 Ohm
+     - 104.3 (100.3) Ohm
+     - 82.9 (62.9) Ohm
+     - 78.7 (60.6) Ohm
+   * - transimpedance bandwidth
+     - at least 20 MHz
+     - 242 (232) MHz
+     - 166 (173) MHz
+     - 134 (138) MHz
+   * - supply current
+     - at most 1.5 mA
+     - 0.609 (0.686) mA
+     - 0.838 (0.854) mA
+     - 0.811 (0.873) mA
+   * - least chord gain
+     - at least 0.95
+     - 0.717 (0.718)
+     - 0.881 (0.887)
+     - 0.937 (0.934)
+   * - greatest chord gain
+     - at most 1.05
+     - 1.099 (1.090)
+     - 1.027 (1.014)
+     - 1.070 (1.067)
+   * - \|Vx/Ix\| over the swing
+     - at most 100 Ohm
+     - 283.9 (286.3) Ohm
+     - 71.0 (58.2) Ohm
+     - 105.9 (112.9) Ohm
+   * - phase margin of the offset loop
+     - at least 55 degrees
+     - 70.5 (70.1) degrees
+     - 65.8 (65.5) degrees
+     - 70.0 (69.9) degrees
+   * - start-up ratio, both ramps, both models
+     - 0.95 to 1.05
+     - 0.9992 to 1.001
+     - 0.993 to 1.006
+     - 0.998 to 1.002
+
+The held-drain candidate ``held`` is chosen. It is the only one that holds all six binding rows of the specification and the locked rows of the review (peaking, phase margin, start-up, the greatest chord gain and the X resistance over the swing) at every corner with both resistor models. It misses the least chord gain (0.881) and the top common-gate device's saturation at ff 85 C and fs 85 C, the second being the case that finding R3-2 allows to stand as a listed margin. The third candidate comes closest to the full swing (0.934), but it pays with Iz/Ix of 1.063 at sf 85 C, a greatest chord gain of 1.070 and 105.9 Ohm of X resistance over the swing at sf -40 C, which break a binding row and two locked rows. The diode-connected candidate misses the full swing by far and the X resistance at ss 85 C.
+
+The third candidate's return of the hold current at the held node and its longer top mirror are the levers that lifted the -0.5 mA end from 0.881 to 0.934. They go to the sizing of step 5 as options of the chosen topology, where the optimiser can trade them against the bandwidth and the over-copy of the bottom mirror.
+
+The chosen topology's starting point is the study's netlist, ``doc/studies/topology/ccii_held.spice``, with Vy = 0.8 V and kx = 8/3. The Jinja2 netlist of step 4c is to be written from it.
+
+Full swing
+----------
+
+No candidate reaches a chord gain of 0.95 at Ix = -0.5 mA at every corner, so the row ``ladcc:spec:swing_gain_min`` stays open with the best figure of the chosen candidate, 0.881 at sf -40 C. This study is the first of the three recorded attempts that an out-of-reach row needs. The figures that name the cause are those of candidate ``held``, section "Misses": at tt the top mirror's output carries 155.0 uA at rest against 134.9 uA in its input (744 mV of Vds against 373 mV), and at -0.5 mA 524.8 uA against 551.6 uA (293 mV against 382 mV), which takes 0.094 off the chord gain. The cold corners lose a further few percent in the bottom mirror at +0.5 mA and -0.25 mA. Candidate ``third`` shows that returning the hold current and a 1 um top mirror recover most of the loss (0.934 at fs 85 C), at the cost of the rows named above.
+
+.. list-table:: Attempt 1 at the full swing (make studies-topology)
+   :header-rows: 1
+
+   * - Candidate
+     - Least chord gain, kit model (emulated)
+     - Cause at the worst corner
+   * - diode
+     - 0.717 (0.718), sf -40 C
+     - followers out of saturation and the amplifier at its rail at the ends of the swing
+   * - held
+     - 0.881 (0.887), sf -40 C
+     - over-copy of the top mirror at rest, 0.094 of chord gain at tt
+   * - third
+     - 0.937 (0.934), fs 85 C
+     - over-copy of the 1 um top mirror at rest, about 10 % at 0.56 uA/um
+
+Findings of the design review
+-----------------------------
+
+Each finding of "Design review of the architecture", sections "Second round" and "Third round", that this study covers is shown on the chosen candidate. The figures come from the ``held`` tables of the generated file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Figures of candidate ``held``
+     - Status
+   * - R3-1, node B and the battery sink at the cold corners
+     - Node b rests at 0.150 V at sf -40 C and 0.195 V at ss -40 C, where the battery sink XNSINK keeps 108.5 and 154.8 mV of margin and XNBIN 334.8 and 387.0 mV (kit model, Z at 0.75 V). Over the swing node b falls to 0.030 V (sf -40 C) and 0.069 V (ss -40 C) at +0.5 mA, while node A moves between 0.640 and 0.880 V (sf -40 C) and 0.737 and 0.989 V (ss -40 C). \|Vx/Ix\| at the four swing points is at most 30.5 Ohm at sf -40 C and 38.4 Ohm at ss -40 C (bench ``swing``).
+     - fixed: the loop does not rail, and \|Vx/Ix\| over the swing stays at most 71.0 Ohm at every corner
+   * - R3-2, the top common-gate device at the fast hot corners
+     - XPCG has -39.9 mV (ff 85 C) and -75.6 mV (fs 85 C) of margin at rest with the kit model, its replica XPRCG -43.1 and -78.9 mV, while the mirror input XPIN keeps 114.4 and 71.9 mV. The rows hold there, with the top mirror close to diode-connected (bench ``op``).
+     - open, listed: the missed margin stands as the plan's second option allows, and the device_margin row of the study fails at those two corners
+   * - R3-3, the battery PMOS drain held like the native replica's
+     - The X-stage current is 0.960 to 1.045 times kx IB at the nine corners with the real reference (0.960 to 1.047 emulated), bench ``op``
+     - fixed
+   * - R3-4, start-up of the whole conveyor
+     - The supply current 10 us after a 0.1 us and a 100 us ramp is 0.993 to 1.006 of its operating-point value at every corner with both resistor models (bench ``startup``)
+     - fixed on the schematic. The locked ``startup`` row is judged by sign-off once the conveyor and its bench are built, step 4c
+   * - R4-3, the X port over the swing
+     - \|Vx/Ix\| at 1 MHz at the four points is at most 71.0 Ohm (ss 85 C), and Vx - Vy changes by -2.4 to +4.9 mV from its value at Ix = 0 (bench ``swing``). Node A spans 0.433 V (sf 85 C, +0.5 mA) to 0.995 V (fs -40 C, -0.5 mA). The bottom of that range lies below the lower edge of the amplifier's 3 dB output range at the hot corners (0.421 to 0.476 V at Vy = 0.75 V in "Error amplifier"), where the amplifier's gain falls, but the X resistance holds there (42.2 Ohm at sf 85 C, +0.5 mA).
+     - fixed: ``swing_x_resistance`` holds, and the change of Vx - Vy is printed and not gated
 
 Runs
 ----
 
-``make studies-topology`` (also run by ``make studies``) empties ``build/studies/topology/`` and runs ``make topology-NAME`` for every candidate file. For a candidate it reads kx from the file and runs
+``make studies-topology`` (also run by ``make studies``) empties ``build/studies/topology/`` and runs ``make topology-NAME`` for every candidate file. For a candidate it reads kx and Vy from the file (VY is 0.75 V where the file names none) and runs
 
-``signoff sim doc/studies/topology/topology.toml op --schematic -j 4 -D candidate=NAME --at vy=0.75 --at kx=KX --at rtc=1 --out build/studies/topology/NAME/flat_op``
+``signoff sim doc/studies/topology/topology.toml op --schematic -j 4 -D candidate=NAME --at vy=VY --at kx=KX --at rtc=1 --out build/studies/topology/NAME/flat_op``
 
-``signoff sim doc/studies/topology/topology.toml current ports tia swing loop startup --schematic -j 4 -D candidate=NAME --at vy=0.75 --at rtc=1 --out build/studies/topology/NAME/flat``
+``signoff sim doc/studies/topology/topology.toml current ports tia swing loop startup --schematic -j 4 -D candidate=NAME --at vy=VY --at rtc=1 --out build/studies/topology/NAME/flat``
 
 and the same two once per corner with ``--corner CORNER --at rtc=FACTOR`` and the folders ``emulated_op_CORNER`` and ``emulated_CORNER``. The op bench runs in its own call because only its deck reads kx. It then writes ``doc/studies/topology_tables.rst`` with ``python -m ladcc.studies.collect``. The first line of that file names the commit of the run, and each table names its command. The row table of each candidate comes from the runs with the kit's resistor model. The target fails when a run gives no figures, and takes about one minute per candidate on four cores.
+
+Generated tables
+----------------
+
+.. include:: topology_tables.rst

@@ -1,5 +1,5 @@
-Held-drain mirror inputs
-------------------------
+Candidate 2: held-drain mirror inputs
+-------------------------------------
 
 Candidate ``held`` (``doc/studies/topology/ccii_held.spice``) is the conveyor of "LADCC architecture", section "Conveyor", items 1 to 5 of "Topology", with the mirror inputs held by flipped voltage followers. The native follower XNAT and the PMOS follower XPFOL (in its own well on X) drive the drains nd and pd. Each drain is joined to the drain of its mirror input (XPIN, XNIN), and a common-gate device (XPCG, XNCG) runs from that node to the mirror's gate node (gp, gn), which a 30 uA copy of the reference loads. The common-gate device adjusts the mirror gate until the input absorbs the follower current plus the 30 uA, so nd and pd stay at a fixed distance from their rails. The 30 uA enters both outputs and cancels at Z. The error amplifier ``amp`` drives node A and holds its 3.46 pF pole capacitor on AO, so AI is the gate side of node A. The design runs at Vy = 0.8 V with kx = 8/3.
 
@@ -162,257 +162,7 @@ The held Vds of the top mirror is set by vcp. XPMR is a diode at about the mirro
 Results
 ~~~~~~~
 
-Every figure below was made on the schematic at the nine corners, with the kit resistor model (rtc = 1) and again with the body coefficient emulated (rtc from ``python -m ladcc.studies.tempco factors signoff/ladcc.limits.toml``). The benches were scratch decks of the candidate's own and not the study's framework benches, so these tables must be regenerated with the framework before the candidate is judged. Their configurations follow the bench table of "LADCC architecture", section "Benches" (Y at 0.8 V, Z into 1 kOhm to 0.75 V, 0.5 pF added for the transimpedance, the loop gain T = H/(1 - H) from Vx/Vy with X open, the supply read 10 us after the end of a 0.1 us and a 100 us ramp).
-
-.. list-table:: Kit resistor model
-   :header-rows: 1
-
-   * - Corner
-     - least margin, other than XPCG and XPRCG (mV)
-     - ix_ratio
-     - Iz/Ix at 100 kHz
-     - bandwidth (MHz)
-     - peaking (dB)
-     - \|Vx/Ix\| at 1 MHz (Ohm)
-     - tia bandwidth (MHz)
-     - supply (mA)
-     - chord gain at -0.5, -0.25, 0.25, 0.5 mA
-     - swing \|Vx/Ix\| (Ohm)
-     - phase margin (deg)
-   * - tt
-     - 103 (XNCG)
-     - 0.992
-     - 1.003
-     - 358
-     - 0.014
-     - 43.8
-     - 223
-     - 0.675
-     - 0.902, 0.971, 0.998, 0.954
-     - 42.5
-     - 68.3
-   * - ss -40 C
-     - 108 (XNCG)
-     - 1.045
-     - 0.983
-     - 477
-     - 0.010
-     - 39.3
-     - 253
-     - 0.625
-     - 0.887, 0.945, 0.981, 0.941
-     - 38.4
-     - 71.7
-   * - ss 85 C
-     - 109 (XNCG)
-     - 0.983
-     - 1.022
-     - 291
-     - 0.013
-     - 82.9
-     - 202
-     - 0.561
-     - 0.912, 0.990, 1.012, 0.963
-     - 71.0
-     - 70.5
-   * - ff -40 C
-     - 100 (XNCG)
-     - 1.006
-     - 0.974
-     - 476
-     - 0.013
-     - 20.2
-     - 249
-     - 0.838
-     - 0.885, 0.944, 0.976, 0.939
-     - 22.0
-     - 66.4
-   * - ff 85 C
-     - 99 (XNCG)
-     - 0.960
-     - 1.027
-     - 278
-     - 0.012
-     - 44.3
-     - 186
-     - 0.740
-     - 0.922, 1.010, 1.018, 0.970
-     - 42.4
-     - 65.8
-   * - sf -40 C
-     - 95 (XNLOADV)
-     - 1.025
-     - 0.980
-     - 500
-     - 0.007
-     - 31.1
-     - 257
-     - 0.653
-     - 0.881, 0.938, 0.982, 0.943
-     - 30.5
-     - 70.6
-   * - sf 85 C
-     - 106 (XNCG)
-     - 0.966
-     - 1.024
-     - 305
-     - 0.008
-     - 68.8
-     - 209
-     - 0.574
-     - 0.910, 0.986, 1.021, 0.974
-     - 58.3
-     - 69.5
-   * - fs -40 C
-     - 103 (XNCG)
-     - 1.028
-     - 0.982
-     - 427
-     - 0.016
-     - 26.8
-     - 239
-     - 0.780
-     - 0.892, 0.954, 0.979, 0.939
-     - 29.8
-     - 67.5
-   * - fs 85 C
-     - 68 (XPLOADQ)
-     - 0.987
-     - 1.034
-     - 240
-     - 0.006
-     - 56.8
-     - 166
-     - 0.713
-     - 0.930, 1.027, 1.016, 0.965
-     - 54.5
-     - 67.2
-
-.. list-table:: Body coefficient emulated
-   :header-rows: 1
-
-   * - Corner (rtc)
-     - least margin, other than XPCG and XPRCG (mV)
-     - ix_ratio
-     - Iz/Ix at 100 kHz
-     - bandwidth (MHz)
-     - peaking (dB)
-     - \|Vx/Ix\| at 1 MHz (Ohm)
-     - tia bandwidth (MHz)
-     - supply (mA)
-     - chord gain at -0.5, -0.25, 0.25, 0.5 mA
-     - swing \|Vx/Ix\| (Ohm)
-     - phase margin (deg)
-   * - tt (0.995)
-     - 103 (XNCG)
-     - 0.992
-     - 1.002
-     - 359
-     - 0.014
-     - 43.4
-     - 223
-     - 0.678
-     - 0.902, 0.971, 0.997, 0.953
-     - 42.2
-     - 68.3
-   * - ss -40 C (1.182)
-     - 108 (XNCG)
-     - 1.047
-     - 0.998
-     - 431
-     - 0.011
-     - 52.2
-     - 243
-     - 0.528
-     - 0.893, 0.954, 0.989, 0.945
-     - 46.9
-     - 72.6
-   * - ss 85 C (0.853)
-     - 108 (XNCG)
-     - 0.983
-     - 1.009
-     - 321
-     - 0.012
-     - 62.9
-     - 213
-     - 0.663
-     - 0.906, 0.981, 1.005, 0.958
-     - 58.2
-     - 69.8
-   * - ff -40 C (1.162)
-     - 100 (XNCG)
-     - 1.007
-     - 0.989
-     - 443
-     - 0.014
-     - 25.8
-     - 243
-     - 0.720
-     - 0.892, 0.955, 0.986, 0.944
-     - 27.0
-     - 66.9
-   * - ff 85 C (0.871)
-     - 98 (XNCG)
-     - 0.960
-     - 1.015
-     - 299
-     - 0.011
-     - 35.1
-     - 193
-     - 0.854
-     - 0.913, 0.999, 1.010, 0.966
-     - 35.1
-     - 65.4
-   * - sf -40 C (1.172)
-     - 105 (XNCG)
-     - 1.027
-     - 0.994
-     - 453
-     - 0.008
-     - 41.0
-     - 248
-     - 0.555
-     - 0.887, 0.947, 0.991, 0.948
-     - 37.0
-     - 71.4
-   * - sf 85 C (0.862)
-     - 105 (XNCG)
-     - 0.967
-     - 1.012
-     - 335
-     - 0.007
-     - 52.9
-     - 219
-     - 0.671
-     - 0.904, 0.977, 1.013, 0.969
-     - 48.3
-     - 68.9
-   * - fs -40 C (1.172)
-     - 103 (XNCG)
-     - 1.028
-     - 0.996
-     - 397
-     - 0.017
-     - 34.7
-     - 232
-     - 0.666
-     - 0.900, 0.965, 0.988, 0.943
-     - 36.8
-     - 68.0
-   * - fs 85 C (0.862)
-     - 69 (XPLOADQ)
-     - 0.986
-     - 1.022
-     - 258
-     - 0.006
-     - 44.4
-     - 173
-     - 0.829
-     - 0.918, 1.014, 1.009, 0.961
-     - 44.6
-     - 66.7
-
-The margins were taken with Z held at 0.5, 0.75 and 1.0 V and cover every saturated device of the conveyor, ``bias_tr`` (start-up devices excluded) and ``amp``. The supply current is the largest of the three. The start-up ratio lies within 0.998 to 1.007 after the 0.1 us ramp and at 1.000 after the 100 us ramp at every corner with both resistor models.
+``make studies-topology`` runs this candidate on the study's benches at the nine corners with both resistor models (Vy = 0.8 V, kx = 8/3), and its tables are in the generated file at the end of this document, under ``held``. The two summary tables there give the worst value of every figure with its corner. With the kit's resistor model the X-stage current stays within 0.960 to 1.045 of kx IB, Iz/Ix at 100 kHz within 0.974 to 1.034, its bandwidth at 240 MHz or more, the peaking under 0.02 dB, \|Vx/Ix\| at 1 MHz at most 82.9 Ohm (ss 85 C), the transimpedance bandwidth at 166 MHz or more, the supply current at most 0.84 mA, the phase margin of the offset loop at 65.8 degrees or more and the start-up ratio within 0.995 to 1.006 (0.993 to 1.001 with the coefficient emulated). Over the swing \|Vx/Ix\| stays at most 71.0 Ohm. The margins are taken with Z held at 0.5, 0.75 and 1.0 V and cover every device of the conveyor, ``bias_tr`` (start-up devices left out) and ``amp``.
 
 Misses
 ~~~~~~
@@ -424,6 +174,8 @@ Misses
 
 Attempts
 ~~~~~~~~
+
+The earlier sizings below were run on the candidate's own decks, kept outside the project, before the study's benches existed. ``make studies`` does not reproduce them.
 
 .. list-table::
    :header-rows: 1
@@ -437,4 +189,4 @@ Attempts
    * - same with the top mirror 160/1.0 um
      - XPCG 55 mV and XPIN 14 mV at fs 85 C, Iz/Ix 1.084 and bandwidth 134 MHz at fs 85 C
    * - divider at 0.6 of \|Vgs\|, top mirror 240/0.7 um (kept)
-     - the tables above
+     - the generated tables

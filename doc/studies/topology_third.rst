@@ -132,123 +132,7 @@ An input that tracks Z at rest was rejected by hand. With Z at 0.75 V it would p
 Results
 ~~~~~~~
 
-The figures come from ``signoff sim`` on the schematic at the nine corners with kx = 2.5 and Vy = 0.9 V, once with the kit's resistor (rtc = 1) and once with the corner's emulated factor from ``python -m ladcc.studies.tempco factors signoff/ladcc.limits.toml``. Where the two differ by less than the last digit shown, one value is given.
-
-.. list-table:: Candidate 3 at the quiescent point and over the swing (kit resistor, emulated in parentheses where it differs)
-   :header-rows: 1
-
-   * - Corner
-     - least margin (mV), device
-     - ix_ratio
-     - Iz/Ix 100 kHz
-     - bandwidth (MHz)
-     - \|Vx/Ix\| 1 MHz (Ohm)
-     - tia bandwidth (MHz)
-     - supply (mA)
-     - chord gain, least and greatest
-     - swing \|Vx/Ix\| (Ohm)
-     - phase margin (deg)
-   * - tt
-     - 118 XMPREP
-     - 1.14
-     - 1.037
-     - 217
-     - 43
-     - 168
-     - 0.66
-     - 0.962, 1.033
-     - 50
-     - 72.2
-   * - ss -40 C
-     - 154 (168) XBSINK
-     - 0.99 (1.00)
-     - 1.041 (1.050)
-     - 259 (233)
-     - 44 (57)
-     - 198 (187)
-     - 0.59 (0.49)
-     - 0.966 (0.969), 1.028 (1.032)
-     - 49 (58)
-     - 75.1 (75.9)
-   * - ss 85 C
-     - 104 (96) XMPREP
-     - 1.18 (1.16)
-     - 1.049 (1.045)
-     - 179 (194)
-     - 79 (61)
-     - 149 (156)
-     - 0.56 (0.66)
-     - 0.969 (0.966), 1.051 (1.048)
-     - 84 (68)
-     - 74.7 (74.0)
-   * - ff -40 C
-     - 137 (146) XMPREP
-     - 1.08 (1.09)
-     - 1.021 (1.028)
-     - 279 (260)
-     - 21 (26)
-     - 191 (187)
-     - 0.80 (0.69)
-     - 0.955 (0.958), 1.013 (1.019)
-     - 26 (32)
-     - 70.0 (70.5)
-   * - ff 85 C
-     - 42 (47) XCGPREP
-     - 1.27 (1.25)
-     - 1.044 (1.042)
-     - 178 (185)
-     - 39 (32)
-     - 142 (145)
-     - 0.75 (0.87)
-     - 0.957 (0.953), 1.052 (1.050)
-     - 48 (39)
-     - 70.3 (69.9)
-   * - sf -40 C
-     - 100 (113) XBSINK
-     - 0.94 (0.95)
-     - 1.049 (1.058)
-     - 266 (241)
-     - 35 (46)
-     - 200 (191)
-     - 0.61 (0.52)
-     - 0.975 (0.978), 1.036 (1.040)
-     - 106 (113)
-     - 74.0 (74.8)
-   * - sf 85 C
-     - 84 (76) XMPREP
-     - 1.15 (1.14)
-     - 1.063 (1.059)
-     - 180 (194)
-     - 65 (51)
-     - 149 (156)
-     - 0.57 (0.67)
-     - 0.986 (0.983), 1.070 (1.067)
-     - 69 (57)
-     - 73.7 (73.1)
-   * - fs -40 C
-     - 151 (165) XMPFEED, XMPREP
-     - 1.12 (1.14)
-     - 1.016 (1.023)
-     - 257 (240)
-     - 27 (35)
-     - 183 (178)
-     - 0.75 (0.64)
-     - 0.947 (0.950), 1.008 (1.013)
-     - 36 (44)
-     - 71.0 (71.5)
-   * - fs 85 C
-     - -23 (-14) XCGP
-     - 1.31 (1.29)
-     - 1.027 (1.024)
-     - 171 (178)
-     - 50 (40)
-     - 134 (138)
-     - 0.72 (0.84)
-     - 0.937 (0.934), 1.030 (1.028)
-     - 61 (49)
-     - 71.2 (70.8)
-
-Peaking is 0 dB at every corner (0.0001 dB at ss -40 C with the emulated resistor). The supply current 10 us after a 0.1 us and a 100 us ramp is 0.998 to 1.002 of its operating-point value at every corner with both resistor models. The least margin is the same with Z at 0.5, 0.75 and 1.0 V, because it is never on an output device. Vx - Vy moves by -2.4 to +6.1 mV over the swing.
+``make studies-topology`` runs this candidate on the study's benches at the nine corners with both resistor models (Vy = 0.9 V, kx = 2.5), and its tables are in the generated file at the end of this document, under ``third``. The two summary tables there give the worst value of every figure with its corner. Peaking stays under 0.001 dB, the start-up ratio within 0.997 to 1.002 at both ramps, and the phase margin of the offset loop at 69.9 degrees or more. The least margin is the same with Z at 0.5, 0.75 and 1.0 V, because it is never on an output device.
 
 Misses
 ~~~~~~
@@ -261,6 +145,8 @@ Misses
 
 What was tried
 ~~~~~~~~~~~~~~
+
+The sizing runs below were made on decks kept outside the project, before the study's benches existed, and ``make studies`` does not reproduce them. Run 4 is the point that the study's benches run.
 
 .. list-table:: Sizing runs at the nine corners, kit resistor model
    :header-rows: 1
@@ -295,16 +181,3 @@ What was tried
      - 1.016 to 1.063
      - 171 to 279
      - the point above, start-up 0.998 to 1.002
-
-Runs
-~~~~
-
-The decks were kept outside the project while the study's own benches were written: ``op`` (Z held at ``{vz}``, the margin of every device of the conveyor, the reference and the amplifier, the start-up devices of the reference left out) and ``loop`` (T = H/(1 - H) from Vx/Vy with X open) of this candidate, and the framework's ``current``, ``ports``, ``tia``, ``startup`` and ``swing`` decks, the last without its margin lines. Each set was run with
-
-``signoff sim CONFIG op --schematic -j 4 --at vy=0.9 --at vz=0.5,0.75,1.0 --at kx=2.5 --at rtc=1``
-
-``signoff sim CONFIG swing current ports tia loop --schematic -j 4 --at vy=0.9 --at rtc=1``
-
-``signoff sim CONFIG startup --schematic -j 4 --at vy=0.9 --at rtc=1 --at ramp_us=0.1,100``
-
-and once per corner with ``--corner CORNER --at rtc=FACTOR``. The study's generated tables replace these figures once ``make studies`` runs the candidate.

@@ -161,6 +161,35 @@ def verdict_table(found, title):
     return "\n".join(lines) + "\n"
 
 
+def select(records, only=None, unless=None):
+    """Records whose --at point has NAME=VALUE for `only`, or lacks it for `unless`."""
+    chosen = records
+    for setting, keep in ((only, True), (unless, False)):
+        if setting:
+            name, equals, wanted = setting.partition("=")
+            if not equals:
+                raise StudyError(f"cannot read the setting {setting!r}, expected NAME=VALUE")
+            chosen = [record for record in chosen if (dict(record.at).get(name) == wanted) == keep]
+    if not chosen:
+        raise StudyError(f"no records left with only={only} unless={unless}")
+    return chosen
+
+
+def summary(records, items, title):
+    """An rst list-table of the worst value of each BENCH:FIGURE:SENSE over the records, with its corner."""
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", "", "   * - bench", "     - figure", "     - worst",
+             "     - value", "     - at"]
+    for item in items:
+        parts = item.split(":")
+        if len(parts) != 3:
+            raise StudyError(f"cannot read {item!r}, expected BENCH:FIGURE:min or max")
+        bench, figure, sense = parts
+        found, key = worst(records, bench, figure, sense)
+        lines += [f"   * - {bench}", f"     - {figure}", f"     - {'least' if sense == 'min' else 'greatest'}",
+                  f"     - {cell(found)}", f"     - {key}"]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ladcc.studies.collect")
     parser.add_argument("output", nargs="+", help="what signoff sim printed, saved to a file")
@@ -171,6 +200,9 @@ def main(argv=None):
     parser.add_argument("--corners", help="only these corners, with commas between them")
     parser.add_argument("--check", action="store_true", help="only require each file to be the whole output of a signoff sim whose runs all gave figures")
     parser.add_argument("--rows", action="store_true", help="a table of the row verdicts in place of a bench's figures")
+    parser.add_argument("--summary", help="BENCH:FIGURE:min or max items, with commas between them, for a table of worst values")
+    parser.add_argument("--only", metavar="NAME=VALUE", help="only the points run with this --at setting")
+    parser.add_argument("--unless", metavar="NAME=VALUE", help="only the points not run with this --at setting")
     args = parser.parse_args(argv)
     try:
         paths = [Path(name) for name in args.output]
@@ -184,9 +216,14 @@ def main(argv=None):
                     raise StudyError("--rows needs --title")
                 print(verdict_table(found, args.title), end="")
             return 0
+        records = [record for path in paths for record in parse(path.read_text(), str(path))]
+        if args.summary:
+            if not args.title:
+                raise StudyError("--summary needs --title")
+            print(summary(select(records, args.only, args.unless), args.summary.split(","), args.title), end="")
+            return 0
         if not (args.bench and args.figures is not None and args.title):
             raise StudyError("a table needs --bench, --figures and --title")
-        records = [record for path in paths for record in parse(path.read_text(), str(path))]
         figures = args.figures.split(",") if args.figures else []
         corners = args.corners.split(",") if args.corners else None
         print(table(records, args.bench, figures, args.title, args.least, corners), end="")
