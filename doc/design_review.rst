@@ -86,22 +86,22 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - At sf -40 C the PMOS follower (150/0.35 um at 97 uA) needs 0.655 V of \|Vgs\|, so node B sits at 95 mV and the battery sink keeps 4 mV of margin. At Ix = +0.5 mA the amplifier output rails, the loop opens and Vx - Vy is 27.8 mV, while the chord gain still reads 0.952 and passes.
      - high
      - The X port is held over the swing by a locked row, now ``swing_x_resistance`` (see R4-3). The study scans every device, the battery and the bias included, and records the excursions of nodes A and B.
-     - Not built yet, step 4b (open rows ``unbuilt:topology_study`` and ``ladcc:spec:swing_x_resistance``).
+     - ``make studies-topology``, candidate ``held`` (``doc/studies/topology.rst``, section "Findings of the design review"). Node b rests at 0.150 V at sf -40 C with 108.5 mV of margin on the battery sink, falls to 0.030 V at +0.5 mA without railing the loop, and \|Vx/Ix\| at the four swing points stays at most 30.5 Ohm there and 71.0 Ohm at every corner. The conveyor's own ``swing_x_resistance`` row waits for its netlist and bench, step 4c.
    * - R3-2
      - At ff 85 C and fs 85 C the PMOS common-gate device of the held-drain input is out of saturation at rest by 94 and 153 mV (L = 0.7 um). Lowering the held Vds moves the mirror input out instead, and Iz/Ix reaches 1.089 at fs 85 C. One replica serves every corner, so no per-corner setting exists.
      - high
      - The replica tracks the mirror's \|Vgs\|. The study either sizes the top mirror for more \|Vgs\| than the held Vds plus both Vdsat values and the margins, or shows the rows held with the top mirror near diode-connected and lists the missed margin.
-     - Not built yet, step 4b (open row ``unbuilt:topology_study``).
+     - ``make studies-topology``, candidate ``held``, bench ``op``. Open and listed: the common-gate device XPCG has -39.9 mV (ff 85 C) and -75.6 mV (fs 85 C) of margin at rest and its replica -43.1 and -78.9 mV, while the mirror input keeps 114.4 and 71.9 mV and every row of the specification holds there. An earlier split of the held Vds moved the loss to the mirror input and raised Iz/Ix to 1.076 (``doc/studies/topology_held.rst``, section "Attempts").
    * - R3-3
      - The battery PMOS was a diode at about 0.65 V of Vds against the followers' 0.36 V, so DIBL skewed the class-AB ratio to 0.61 (sf -40 C), 0.69 (ss -40 C) and 1.27 (fs 85 C) times K IB.
      - medium
      - The battery PMOS drain is held at the bottom follower's drain voltage by a replica of the bottom held-drain loop. The study gates the X-stage current at 0.7 to 1.4 times K IB with the real reference.
-     - Not built yet, step 4b.
+     - ``make studies-topology``, candidate ``held``, bench ``op``: the X stage carries 0.960 to 1.045 times kx IB at the nine corners with the real reference (0.960 to 1.047 with the coefficient emulated).
    * - R3-4
      - With a 0.1 us ramp a PMOS-input amplifier conducts only above about 1.32 V (ss -40 C), and node A then slews about 0.7 V at about 6 V/us, so Idd read at the end of the ramp is 0.6 to 0.7 of its final value in a healthy circuit.
      - medium
      - The locked ``startup`` row reads the supply current 10 us after the ramp ends, over the operating point at full supply.
-     - For the reference alone, ``make studies-bias`` (bench ``tr_start`` of ``doc/studies/bias/bias.toml``) reads the supply current 10 us after a 0.1 us and a 100 us ramp at the nine corners with both resistor models, and the ratio lies in 0.999 to 1.002 (``doc/studies/bias.rst``). The conveyor's own row is not built yet, step 4c (open rows ``ladcc:spec:startup`` and ``unbuilt:topology_study``).
+     - For the reference alone, ``make studies-bias`` (bench ``tr_start`` of ``doc/studies/bias/bias.toml``) reads the supply current 10 us after a 0.1 us and a 100 us ramp at the nine corners with both resistor models, and the ratio lies in 0.999 to 1.002 (``doc/studies/bias.rst``). For the whole conveyor on its schematic, ``make studies-topology`` (candidate ``held``, bench ``startup``) gives 0.993 to 1.006. The locked row on the conveyor's own netlist is step 4c (open row ``ladcc:spec:startup``).
    * - R4-1
      - The threshold-referenced reference is starved at -40 C. Its cascode keeps 1.5 - 0.998 - 0.481 = 21 mV of Vds at sf -40 C against a Vdsat of 284 mV, the sensing device carries 10 to 11 uA instead of IB, IB follows the supply at about 2 %/%, and the start-up device never releases.
      - high
@@ -116,7 +116,7 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - A 10 mV limit on the change of Vx - Vy over the swing fails a working loop. Node A moves 0.25 to 0.27 V over the swing and a single-stage amplifier of gain near 8 turns that into 16 to 34 mV, while the same loop holds \|Zx\| near 23 Ohm at 1 MHz.
      - high
      - The locked row is ``swing_x_resistance``, the largest \|Vx/Ix\| at 1 MHz around the four swing points, at most 100 Ohm. The change of Vx - Vy is printed and not gated.
-     - Not built yet, step 4c (open row ``ladcc:spec:swing_x_resistance``).
+     - ``make studies-topology``, candidate ``held``, bench ``swing``: \|Vx/Ix\| at 1 MHz at the four points is at most 71.0 Ohm and Vx - Vy changes by -2.4 to +4.9 mV, with node A between 0.433 and 0.995 V. The conveyor's own row waits for its netlist and bench, step 4c (open row ``ladcc:spec:swing_x_resistance``).
    * - R4-4
      - The X-resistance budget gave 170 Ohm open-loop at 100 uA where 1/((21 + 16) /V x 100 uA) = 270 Ohm, and checked the corner of lowest IB instead of lowest gm (ss 85 C). With a loop gain of 3.7 there, Rx is about 71 Ohm.
      - low
