@@ -3,6 +3,33 @@ Candidate 2: held-drain mirror inputs
 
 Candidate ``held`` (``doc/studies/topology/ccii_held.spice``) is the conveyor of "LADCC architecture", section "Conveyor", items 1 to 5 of "Topology", with the mirror inputs held by flipped voltage followers. The native follower XNAT and the PMOS follower XPFOL (in its own well on X) drive the drains nd and pd. Each drain is joined to the drain of its mirror input (XPIN, XNIN), and a common-gate device (XPCG, XNCG) runs from that node to the mirror's gate node (gp, gn), which a 30 uA copy of the reference loads. The common-gate device adjusts the mirror gate until the input absorbs the follower current plus the 30 uA, so nd and pd stay at a fixed distance from their rails. The 30 uA enters both outputs and cancels at Z. The error amplifier ``amp`` drives node A and holds its 3.46 pF pole capacitor on AO, so AI is the gate side of node A. The design runs at Vy = 0.8 V with kx = 8/3.
 
+The signal path, with the bias copies, the replicas and the battery left out::
+
+   VDD ---+----------------------------+
+          |                            |
+        XPIN (gate gp)               XPOUT (gate gp)
+          |                            |
+         nd ---- XPCG ---- gp          |
+          |    (gate vcp)   |          |
+          |               XNLOADP      |
+          |               to VSS       |
+        XNAT (gate A)                  |
+          |                            |
+          X = port X                   Z = port Z
+          |                            |
+        XPFOL (gate b, well on X)      |
+          |                            |
+         pd ---- XNCG ---- gn          |
+          |    (gate vcn)   |          |
+          |               XPLOADN      |
+          |               to VDD       |
+        XNIN (gate gn)               XNOUT (gate gn)
+          |                            |
+   VSS ---+----------------------------+
+
+   amp: INP on Y, INN on X, OUT on node A (AO = AI)
+   battery: A -- XNREP -- m -- XPREP -- bd, with b driven from q through XNSF
+
 .. list-table:: Devices of ``ccii_core`` (fragments ``bias_tr`` and ``amp`` not listed)
    :header-rows: 1
 
