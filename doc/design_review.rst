@@ -5,6 +5,8 @@ The plan in "LADCC architecture" was reviewed before any design work, from nothi
 
 The plan changed after R2-1 to R2-3 and again after the bias runs. "Design review of the architecture" records one more review of each changed plan by a reviewer who had no part in it, in its sections "Second round" and "Third round". Those findings are R3-1 to R3-4 and R4-1 to R4-4 below. R4-2 replaced the PMOS-input error amplifier of the DR-2 fix by an NMOS-input one.
 
+The studies of step 4a and 4b then changed the plan again: the bias reference and the error amplifier were sized (``doc/studies/bias.rst``, ``doc/studies/amp.rst``), and the topology study chose the held-drain candidate (``doc/studies/topology.rst``). The changed plan was reviewed once more by a reviewer who had no part in it, given the statement of work, the locked specification, the plan, the three study documents and their netlists, and nothing else. It worked concrete cases in its own ngspice decks with the model sections of sign-off, reproduced the study's figures first, and stopped at five faults (R5-1 to R5-5).
+
 Build steps are those of "LADCC architecture", section "Build order". Open rows are named as in ``signoff/pending``.
 
 .. list-table::
@@ -20,7 +22,7 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - The native diode of the floating battery has a threshold below zero, so with Vgs = Vds it sits in triode at 2 to 50 mV while the native follower needs -0.06 to -0.21 V. With IB = 20 uA and K = 5 the X stage drew 314 to 349 uA at tt and 736 to 849 uA at ff 85 C instead of 100 uA. The supply current then reaches 1.5 to 1.9 mA at ff 85 C before the amplifier and the reference are counted.
      - high
      - The battery uses a native replica follower at the current density, Vds and source voltage of the X-stage native device. No native diode is used.
-     - Not built yet, step 4. The topology study gates the X-stage current at 0.7 to 1.4 times K IB at all nine corners.
+     - ``make studies-topology``, candidate ``held``, bench ``op``: the study's row ``x_stage_current`` holds the X-stage current at 0.960 to 1.047 times kx IB at the nine corners with both resistor models, with a native replica follower in the battery.
    * - DR-2
      - With the PMOS follower's well on VDD, body effect at a 0.75 V source raises \|Vgs\| at 100 uA to 0.71 V at ss -40 C and 0.75 V at sf -40 C. Node B must then sit at 40 mV and 1 mV. An NMOS-input error amplifier cannot pull its output below about 0.22 V there.
      - high
@@ -30,12 +32,12 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - The study asked for 50 mV of margin on every device with Z anywhere from 0.25 to 1.25 V, which no cascoded or regulated output can meet. At Z = 1.25 V the PMOS side carries 0.52 mA into 1 kOhm, and a two-device stack needs 0.48 V where 0.25 V is left. A simple mirror that fits gave Iz/Ix of 0.75 to 0.94.
      - high
      - The binding rows are held with Z from 0.5 to 1.0 V, with the load current that Z then carries. The 1 Vpp full scale became a measured figure, listed when unmet, and a DC sweep of Ix to plus and minus 0.5 mA is recorded at ss -40 C and sf -40 C. R2-1 tightens this fix.
-     - Not built yet, step 4 (topology study). See R2-1.
+     - ``make studies-topology``: the study's ``device_margin`` row is taken with Z held at 0.5, 0.75 and 1.0 V, and the specification's rows with Z into 1 kOhm. The full swing is the locked pair ``swing_gain_min`` and ``swing_gain_max``. See R2-1.
    * - DR-4
      - The constant-gm bias scales every gm with 1/R. At ss -40 C the res_xhigh_po resistor is about 1.37 times nominal, so IB falls to about 0.57 times nominal, the open-loop Rx rises to about 335 Ohm and the loop gain drops by a third. A loop gain of 3 set at tt then gives about 150 Ohm against the 100 Ohm limit. The plan also gave 110 Ohm open-loop at tt, where 167 to 240 Ohm is correct.
      - high
      - The Rx budget is taken from simulated gm at ss -40 C with that corner's resistor, and the loop gain at 1 MHz must be at least 4.5 there. The open-loop figure at tt was corrected to about 170 Ohm, and R4-4 later corrected it again to about 270 Ohm at 100 uA.
-     - Not built yet, steps 4 and 5.
+     - ``make studies-amp`` and ``make studies-topology``. The loop gain at 1 MHz is at least 5.55 with the chosen reference (ss 85 C, kit resistor model), and \|Vx/Ix\| at 1 MHz of the chosen candidate is at most 82.9 Ohm (ss 85 C, kit model) and 62.9 Ohm with the coefficient emulated. The figure on the extracted netlist is the locked ``x_resistance`` row, step 6.
    * - DR-5
      - The optimiser ran the plain tt, ss, ff, sf and fs model sections with nominal resistors and capacitors. Sign-off pairs ss with high and ff with low resistors and capacitors, and holds tt at 27 C. At ff 85 C the bias current differs by about 18 %, so the 2 % recheck either fails a good point or passes against a corner that sign-off does not run.
      - high
@@ -55,7 +57,7 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - The Iz/Ix bandwidth budget counted only the mirror gates. With the native follower's drain and the junctions included, simple 1:1 mirrors gave 179 MHz at tt and 163 MHz at ss 85 C. A cascode of the same size brought this to 129 and 116 MHz, below the 150 MHz limit before extraction.
      - medium
      - The budget includes the follower drain and the cascode nodes, and the cascodes run at a higher current density than the mirrors. The schematic target is 190 MHz at ss 85 C and ss -40 C, which holds 20 % back for extraction.
-     - Not built yet, steps 4 and 5.
+     - ``make studies-topology``, bench ``current``: the chosen candidate's Iz/Ix bandwidth on the schematic is at least 240 MHz (fs 85 C, kit model) and 258 MHz with the coefficient emulated, above the 190 MHz target. The candidate has no cascodes. The figure after extraction is the locked ``current_bandwidth`` row, step 6.
    * - DR-9
      - The conveyor needs the native nfet_03v3_nvt (HVI, native implant and 3.3 V rules), a res_xhigh_po resistor and a cascoded mirror. No primitive or test cell drew them, so their first DRC and LVS would have come with the whole conveyor at the layout step.
      - medium
@@ -70,12 +72,12 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - The 1 Vpp full scale (Z from 0.25 to 1.25 V, Ix of plus and minus 0.5 mA into 1 kOhm) is only a recorded figure, so a conveyor that clips at half scale passes every binding row. At ss -40 C, mirrors sized for 100 uA at 0.3 uA/um carry 1.5 uA/um at 0.5 mA and need \|Vgs_p\| of about 0.68 V. The native follower is then left 1.5 - 0.68 - 0.75 = 0.07 V where it needs 0.1 V. At Z = 1.25 V the output stack needs 0.48 V and has 0.25 V.
      - high
      - The full swing (Ix of plus and minus 0.5 mA with Z from 0.25 to 1.25 V) is an acceptance condition of the topology study. Iz/Ix over that range is gated by a project test on the extracted netlist at all nine corners. Where no candidate meets it, the shortfall is listed as an open item with the best figure reached.
-     - The case holds. ``make studies`` runs ``doc/studies/r2_1_pmos_vgs.spice`` on a 333 um pfet_01v8_lvt diode, which needs \|Vgs\| of 0.65 V at ss -40 C and 0.69 V at sf -40 C for 0.5 mA (0.55 and 0.59 V at 100 uA), so the native follower keeps 0.10 V and 0.06 V. The gate itself is not built yet, step 4 (open row ``unbuilt:topology_study``) and step 6.
+     - The case holds. ``make studies`` runs ``doc/studies/r2_1_pmos_vgs.spice`` on a 333 um pfet_01v8_lvt diode, which needs \|Vgs\| of 0.65 V at ss -40 C and 0.69 V at sf -40 C for 0.5 mA (0.55 and 0.59 V at 100 uA), so the native follower keeps 0.10 V and 0.06 V. The topology study ran the full swing as its acceptance (``make studies-topology``, bench ``swing``), and no candidate reached a chord gain of 0.95 at -0.5 mA at every corner, so ``ladcc:spec:swing_gain_min`` stays open with its first attempt (0.881 for the chosen candidate). The conveyor's own rows are steps 4c and 6.
    * - R2-2
      - Start-up and loop stability are checked only on the schematic before sizing. No binding row detects a reference stuck at zero current, because the operating point finds the conducting state. Nor does one detect an unstable offset loop, because the AC analysis still gives a good Rx.
      - high
      - Start-up under a supply ramp and the phase margin of the offset loop (at least 55 degrees) are repeated on the final extracted netlist at all nine corners as gating project tests. Phase margin is also a constraint of the optimiser.
-     - Not built yet, steps 4 to 6 (open rows ``unbuilt:topology_study`` and ``unbuilt:optimiser``).
+     - On the schematic, ``make studies-topology`` (candidate ``held``): start-up ratio 0.993 to 1.006 after both ramps, phase margin of the offset loop at least 65.5 degrees, checked against a probe at node A within 0.25 degrees at tt. On the extracted netlist, the locked rows ``startup`` and ``phase_margin`` (open until step 6), and the optimiser's constraint (open row ``unbuilt:optimiser``).
    * - R2-3
      - The figure ``rx_ohm`` is not defined as a magnitude. With the dominant pole at node A the X impedance at 1 MHz is mostly inductive, Zx = R0/(1 - jT). At ss -40 C with R0 = 335 Ohm and T = 1.6, the real part is 335/3.56 = 94 Ohm and passes, while the magnitude is 335/1.89 = 178 Ohm (reactance 151 Ohm, phase 58 degrees).
      - medium
@@ -86,7 +88,7 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - At sf -40 C the PMOS follower (150/0.35 um at 97 uA) needs 0.655 V of \|Vgs\|, so node B sits at 95 mV and the battery sink keeps 4 mV of margin. At Ix = +0.5 mA the amplifier output rails, the loop opens and Vx - Vy is 27.8 mV, while the chord gain still reads 0.952 and passes.
      - high
      - The X port is held over the swing by a locked row, now ``swing_x_resistance`` (see R4-3). The study scans every device, the battery and the bias included, and records the excursions of nodes A and B.
-     - ``make studies-topology``, candidate ``held`` (``doc/studies/topology.rst``, section "Findings of the design review"). Node b rests at 0.150 V at sf -40 C with 108.5 mV of margin on the battery sink, falls to 0.030 V at +0.5 mA without railing the loop, and \|Vx/Ix\| at the four swing points stays at most 30.5 Ohm there and 71.0 Ohm at every corner. The conveyor's own ``swing_x_resistance`` row waits for its netlist and bench, step 4c.
+     - ``make studies-topology``, candidate ``held`` (``doc/studies/topology.rst``, section "Findings of the design review"). Node b rests at 0.150 V at sf -40 C with 108.5 mV of margin on the battery sink, falls to 0.030 V at +0.5 mA without railing the loop, and \|Vx/Ix\| at the four swing points stays at most 30.5 Ohm there and 71.0 Ohm at every corner. The margin over the swing is thin (R5-2) and stays open for the sizing of step 5. The conveyor's own ``swing_x_resistance`` row waits for its netlist and bench, step 4c.
    * - R3-2
      - At ff 85 C and fs 85 C the PMOS common-gate device of the held-drain input is out of saturation at rest by 94 and 153 mV (L = 0.7 um). Lowering the held Vds moves the mirror input out instead, and Iz/Ix reaches 1.089 at fs 85 C. One replica serves every corner, so no per-corner setting exists.
      - high
@@ -111,7 +113,7 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - No Vy serves both the battery sink and a PMOS-input amplifier's tail at sf -40 C. The sink needs Vy of at least 0.81 V, which leaves the tail 0.07 V against the 0.28 V that a tail copied from the reference needs.
      - high
      - The error amplifier is NMOS-input with a PMOS mirror load, with its tail in weak inversion from a low-Vdsat copy. Node B gets room from a wide battery sink and a wider PMOS follower before Vy is raised.
-     - ``make studies-amp`` (``doc/studies/amp.rst``). The NMOS-input amplifier fed by ``bias_tr`` keeps at least 87.7 mV of tail margin at Vy = 0.75 V at every corner with both resistor models (least at fs -40 C), and 233 mV or more at Vy = 0.9 V with the ideal bias. The NMOS pair test cell ``pair_n2d`` passes DRC, LVS and extraction in ``signoff run``, but the pair chosen in the study (2.5/1 um fingers) still needs a cell of its own. Node B's room is for step 4b (open row ``unbuilt:topology_study``).
+     - ``make studies-amp`` (``doc/studies/amp.rst``). The NMOS-input amplifier fed by ``bias_tr`` keeps at least 87.7 mV of tail margin at Vy = 0.75 V at every corner with both resistor models (least at fs -40 C), and 233 mV or more at Vy = 0.9 V with the ideal bias. The NMOS pair test cell ``pair_n2d`` passes DRC, LVS and extraction in ``signoff run``, but the pair chosen in the study (2.5/1 um fingers) still needs a cell of its own. Node B's room is shown in the topology study (R3-1, R5-2).
    * - R4-3
      - A 10 mV limit on the change of Vx - Vy over the swing fails a working loop. Node A moves 0.25 to 0.27 V over the swing and a single-stage amplifier of gain near 8 turns that into 16 to 34 mV, while the same loop holds \|Zx\| near 23 Ohm at 1 MHz.
      - high
@@ -122,5 +124,32 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - low
      - The figure is corrected, and the budget is checked at ss 85 C with the resistor's temperature coefficient both dropped and emulated.
      - ``make studies-amp``, bench ``servo`` of ``doc/studies/amp/amp_real.toml`` (``doc/studies/amp.rst``, section "Bias reference"). At ss 85 C the simulated open-loop r0 is 386 Ohm (gm/Id of 13.9 /V for the native and 12.1 /V for the PMOS, below the plan's 21 and 16), the loop gain at 1 MHz is 5.55 with the kit's resistor model and 6.40 with the coefficient emulated, and \|Zx\| is 68.3 and 59.4 Ohm. The budget on the conveyor itself is for steps 4b and 5.
+   * - R5-1
+     - The output resistance at Z of the chosen candidate is 9.6 kOhm (ff -40 C) to 16.5 kOhm (ss 85 C), against the 40 kOhm of "LADCC architecture", "Budgets", paragraph "Iz/Ix accuracy". Iz/Ix at 100 kHz reads 0.974 to 1.034 with 1 kOhm at Z only because a 7 to 11 % small-signal over-copy of the mirrors (outputs near 0.75 V of Vds, inputs held at 0.25 to 0.49 V) cancels a 6 to 9 % loss into Rz. Into a short it is 1.068 to 1.107, and with 2 kOhm 0.890 to 0.970, below 0.95 at five corners.
+     - medium
+     - The locked rows are defined with 1 kOhm at Z and hold. The sizing of step 5 adds Rz of at least 40 kOhm at 100 kHz as a constraint and removes the over-copy rather than balancing it against Rz.
+     - ``make studies-topology``, bench ``ports`` (``rz_kohm`` in the candidate's port table). The constraint lands with the optimiser (open row ``unbuilt:optimiser``).
+   * - R5-2
+     - At sf -40 C and +0.5 mA node b sits at 30 mV, the battery sink XNSINK is in triode (-11 mV) and carries 22.6 uA instead of about 34 uA, and XNBCG keeps 35 mV. At +0.6 mA XNBCG is at -6 mV, and at +0.7 mA the battery collapses (q at 27 mV, b at 0 V, node A from 0.608 to 0.410 V). With Vy = 0.75 V the collapse comes at +0.4 mA, where Vx - Vy moves to +21.5 mV. The margins of R3-1 were quoted at rest.
+     - medium
+     - The conveyor runs at Vy = 0.8 V, which the plan allows, and the benches of step 4c take Y at 0.8 V. The sizing of step 5 holds the least margin of the battery devices at 50 mV over the four swing points at ss -40 C and sf -40 C. R3-1 is open until then.
+     - ``make studies-topology``, bench ``swing`` (``least_margin_p050`` and the swing margin tables of candidate ``held``). The constraint lands with the optimiser (open row ``unbuilt:optimiser``).
+   * - R5-3
+     - At fs 85 C and -0.5 mA node q reaches 1.423 V, XPLOADQ is 69 mV out of saturation (-16 mV already at -0.25 mA), XPREP carries 1.10 IB instead of IB, and the battery loop's DC gain falls from 28.9 to 9.1 dB. XPOUT is at -30 mV there.
+     - low
+     - Listed for the sizing of step 5, with the margin over the swing as in R5-2. The candidate's description now says that XPREP carries IB at rest.
+     - ``make studies-topology``, bench ``swing`` (``least_margin_m050`` of candidate ``held`` at fs 85 C).
+   * - R5-4
+     - The multi-finger devices of ``bias_tr`` had ``m`` without ``mult``, so the kit gave all fingers of a device one mismatch draw. Over 40 samples at tt the sigma of the X-stage current ratio read 5.4 % instead of 3.4 %, and of the supply current 26.5 uA instead of 12.6 uA. The Y-to-X offset was unaffected (1.68 against 1.66 mV).
+     - low
+     - ``bias_tr`` and ``bias_cgm`` now set ``mult`` equal to ``m`` on every multi-finger device, as the amplifier does. The Jinja2 netlist of step 4c must do the same.
+     - The netlists in ``doc/studies/bias/``. No figure of the studies changes, because mismatch is off in every run but the amplifier's offset bench. The netlist rule is for step 4c (open row ``unbuilt:netlist``).
+   * - R5-5
+     - THD at 4 MHz and 0.5 Vpp at Z is -37.7 dB at sf -40 C (HD2 1.2 %), -38.9 dB at ss -40 C and -39.4 dB at sf 85 C, against the -40 dB of the stretch row, and -41.2 dB at tt, in the reviewer's own decks.
+     - low
+     - The row is stretch. It stays listed, and the THD bench of step 4d measures it.
+     - Not built yet, step 4d (open row ``stretch:thd``).
+
+The review of the changed plan found sound: the tracking of the held-drain replicas at rest (nd - nr within 1.6 mV, pd - bd within 19 mV), the battery loop (at least 75.8 degrees of phase margin with unity gain at 20 to 48 MHz at every corner, both resistor models and the five swing points, also with 1 kOhm and 0.5 pF at Z and 5 kOhm with 10 pF at X), the offset loop at node A (65.9 degrees at ff 85 C at rest, at least 58.4 degrees over the swing), a source of 2 to 5 kOhm and 2 to 10 pF at X (at least 55.2 degrees, with 1.1 dB of peaking at ff 85 C for 10 pF, above the 1 dB row that is defined with an ideal source), start-up from 22 forced nodes and from ramps of 0.1 to 100 us (0.993 to 1.006), the supply current (0.55 to 0.84 mA) and the bandwidths with an estimate of the missing junction areas (208 MHz and 152 MHz at fs 85 C).
 
 The reviews found the rest of the plan sound. This includes the CCII+ sign convention of the mirrors, the gate-voltage table (reproduced within 10 mV), the offset scaling with area against the PDK mismatch coefficients and the noise estimate of 11 to 12 pA/rtHz. It also includes the 318 MHz load pole behind the 20 MHz transimpedance row, the loop polarity outside the amplifier's input range, the damped R-L impedance at X, the mismatch models of all three device types, the LVS and DRC faults, and the kT/C and MIM matching arithmetic of the SAR ADC.

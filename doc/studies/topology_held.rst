@@ -153,7 +153,7 @@ IBN1 feeds the amplifier. IBN2 enters XNDIODE, and every other current is a copy
 Battery and replicas
 ~~~~~~~~~~~~~~~~~~~~
 
-The battery is a copy of the X stage at 3/8 of its width. XNREP has its gate on AI and its source on m, and XPREP has its source and well on m and its gate on b. The drain of XNREP is held by XPRIN and XPRCG, whose gate is vcp, so it sits where nd sits. The drain of XPREP (bd) is held by XNBCG, whose gate is vcn and whose density is that of XNCG, so bd sits where pd sits. XNBIN sinks a fixed 1.25 IB and XPLOADQ feeds 0.25 IB into q, so XPREP carries exactly IB. The loop closes from q to b through the follower XNSF. A direct connection of XNBCG to b cannot serve, because b sits above bd at the fs corners (0.70 V at fs 85 C against 0.35 V) and below it at sf -40 C (0.15 V against 0.38 V). XCQ is placed at q to keep the unity-gain frequency of this loop below the pole of node b. The loop was not run on its own, so its stability is seen only through the peaking and phase-margin figures below.
+The battery is a copy of the X stage at 3/8 of its width. XNREP has its gate on AI and its source on m, and XPREP has its source and well on m and its gate on b. The drain of XNREP is held by XPRIN and XPRCG, whose gate is vcp, so it sits where nd sits. The drain of XPREP (bd) is held by XNBCG, whose gate is vcn and whose density is that of XNCG, so bd sits where pd sits. XNBIN sinks a fixed 1.25 IB and XPLOADQ feeds 0.25 IB into q, so XPREP carries exactly IB at rest. On the negative swing at fs 85 C node q reaches the top of its range and XPLOADQ leaves saturation, so XPREP then carries about 1.1 IB at -0.5 mA (finding R5-3 in ``doc/design_review.rst``). The loop closes from q to b through the follower XNSF. A direct connection of XNBCG to b cannot serve, because b sits above bd at the fs corners (0.70 V at fs 85 C against 0.35 V) and below it at sf -40 C (0.15 V against 0.38 V). XCQ is placed at q to keep the unity-gain frequency of this loop below the pole of node b. The loop was not run on its own, so its stability is seen only through the peaking and phase-margin figures below.
 
 The held Vds of the top mirror is set by vcp. XPMR is a diode at about the mirror's density, and the divider XRTOP and XRBOT places r1 at 0.6 of its \|Vgs\| below VDD. XPCR, at the density of XPCG, drops from r1 to vcp, so XPCG places nd 0.6 \|Vgs\| of the replica (plus the divider's load) below VDD. The held Vds therefore falls with the mirror's \|Vgs\| at the hot fast corners. Both resistors scale with ``rtc``, and only their ratio sets the share. The bottom held Vds is Vgs of XNMR minus the difference between XNCG and XNCR, which runs at a twentieth of its density.
 
