@@ -127,7 +127,7 @@ With Ix = -0.5 mA the top mirror output carries about 0.6 mA at 0.25 V of Vds, w
 
 The plan's best point lost 41 to 55 uA, about 25 % of 180 uA of follower current plus the 30 uA hold current. At fs 85 C the 1 um mirror at its rest density of about 0.56 uA/um over-copies by about 10 %, and without the hold current it carries 134 uA at rest, so the loss falls to about 13 uA before the bottom mirror takes back part of it. That is 3 % of 0.5 mA, against about 10 % in the plan. The figure that moves with L is the bandwidth, because the mirror gate pole scales as 1/(W L) at fixed current. For that reason the mirror is not made longer than 1 um, and its width is kept at 240 um, which holds it near 2.5 uA/um at the -0.5 mA end.
 
-An input that tracks Z at rest was rejected by hand. With Z at 0.75 V it would put the mirror input's drain at 0.75 V, below X, so the native follower could not conduct. A flipped-voltage-follower X stage fixes the input's Vds at VDD - X, which moves the same error to the -0.5 mA end. Output cascodes do not fit in the 0.25 V left at either end.
+An input that tracks Z at rest was ruled out on a closed-form estimate. With Z at 0.75 V it would put the mirror input's drain at 0.75 V, below X, so the native follower could not conduct. A flipped-voltage-follower X stage fixes the input's Vds at VDD - X, which moves the same error to the -0.5 mA end. Output cascodes do not fit in the 0.25 V left at either end.
 
 Results
 ~~~~~~~
