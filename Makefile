@@ -181,8 +181,14 @@ TOPO_DIR = doc/studies/topology
 TOPO_CANDIDATES = $(sort $(patsubst $(TOPO_DIR)/ccii_%.spice,%,$(wildcard $(TOPO_DIR)/ccii_*.spice)))
 TOPO_SIM = $(SIGNOFF) sim $(TOPO_DIR)/topology.toml --schematic -j 4
 TOPO_BENCHES = current ports tia swing loop startup
+# benches that probe one candidate's own nets, run with the kit resistor only, and the lone-device bench of third
+TOPO_DETAIL_held = held_detail
+TOPO_DETAIL_third = third_detail
+TOPO_DEVICE_third = overcopy
 TOPO_COLLECT = $(PYTHON) -m ladcc.studies.collect
-TOPO_TABLES = summary_flat summary_emulated op cold current ports tia swing swing_x swing_nodes swing_m050 swing_m025 swing_p025 swing_p050 loop startup rows
+TOPO_TABLES = summary_flat summary_emulated op cold hot current ports tia swing swing_x swing_nodes swing_m050 swing_m025 swing_p025 swing_p050 loop startup rows
+TOPO_TABLES_held = nodes battery common_gate top_mirror bottom_mirror
+TOPO_TABLES_third = nodes common_gate top_mirror bottom_mirror overcopy
 
 # tables of one candidate, $* being its name
 TOPO_ALL = $(TOPO)/$*/all.txt
@@ -195,7 +201,12 @@ TOPO_COLD_diode = nat pfol nrep prep sink amp_tail pin nin
 TOPO_COLD_held = nat pfol nrep prep nbin nsink amp_tail pin nin pcg ncg
 TOPO_COLD_third = nat pfol nrep prep bsink amp_tail mpin mnin cgp cgn
 comma = ,
-TOPO_cold = $(TOPO_ALL) --bench op-all --corners ss_cold,sf_cold --figures $(subst $() ,$(comma),$(TOPO_COLD_$*:%=margin_%)) --title '$* margins Vds - Vdsat at -40 C (mV, bench op)'
+TOPO_cold = $(TOPO_ALL) --bench op-all --corners ss_cold,ff_cold,sf_cold,fs_cold --figures $(subst $() ,$(comma),$(TOPO_COLD_$*:%=margin_%)) --title '$* margins Vds - Vdsat at -40 C (mV, bench op)'
+# the devices that leave saturation at the fast hot corners, with the mirror input beside them
+TOPO_HOT_diode = prd prep pin pfol
+TOPO_HOT_held = pcg prcg pin
+TOPO_HOT_third = cgp cgprep mpin
+TOPO_hot = $(TOPO_ALL) --bench op-all --corners ff_hot,fs_hot --figures $(subst $() ,$(comma),$(TOPO_HOT_$*:%=margin_%)) --title '$* margins Vds - Vdsat at 85 C, fast PMOS (mV, bench op)'
 TOPO_current = $(TOPO_ALL) --bench current --figures gain,bw_mhz,peak_db,phase_deg --title '$* current gain Iz/Ix (bench current)'
 TOPO_ports = $(TOPO_ALL) --bench ports --figures rx_ohm,ry_kohm,rz_kohm --title '$* port impedances (bench ports)'
 TOPO_tia = $(TOPO_ALL) --bench tia --figures bw_mhz,zt_kohm --title '$* transimpedance (bench tia)'
@@ -208,6 +219,21 @@ TOPO_swing_p025 = $(TOPO_ALL) --bench swing-all --figures least_margin_p025 --le
 TOPO_swing_p050 = $(TOPO_ALL) --bench swing-all --figures least_margin_p050 --least margin_p050_ --title '$* least margin at Ix = +0.5 mA (mV, bench swing)'
 TOPO_loop = $(TOPO_ALL) --bench loop --figures pm_deg,ugf_mhz,crossings,pm_probe_deg,ugf_probe_mhz --title '$* offset loop (bench loop)'
 TOPO_startup = $(TOPO_ALL) --bench startup --figures idd_ratio --title '$* start-up (bench startup)'
+# held nodes and mirror devices, Z into 1 kOhm, from the candidate's own detail bench
+TOPO_NODES_held = nd_drop_v,pd_v,vgs_pin_mv,b_v
+TOPO_NODES_third = dn_drop_v,dp_v,vgs_mpin_mv,b_v
+TOPO_GATE_held = vds_pcg_mv,vdsat_pcg_mv,vdsat_pin_mv,top_headroom_mv
+TOPO_GATE_third = vds_cgp_mv,vdsat_cgp_mv,vdsat_mpin_mv,top_headroom_mv
+TOPO_TOP_held = id_pin_ua_rest,id_pout_ua_rest,vds_pin_mv_rest,vds_pout_mv_rest,id_pin_ua_m050,id_pout_ua_m050,vds_pin_mv_m050,vds_pout_mv_m050,chord_loss_top,chord_m050
+TOPO_TOP_third = id_mpin_ua_rest,id_mpout_ua_rest,density_mpin_ua_um_rest,copy_top_ua_rest,copy_ratio_top_rest,id_mpin_ua_m050,id_mpout_ua_m050,density_mpin_ua_um_m050,vds_mpin_mv_m050,vds_mpout_mv_m050,chord_loss_top
+TOPO_BOTTOM_held = id_nin_ua_rest,id_nout_ua_rest,vds_nin_mv_rest,vds_nout_mv_rest,id_nin_ua_p050,id_nout_ua_p050,vds_nin_mv_p050,vds_nout_mv_p050,chord_loss_bottom,chord_p050
+TOPO_BOTTOM_third = id_mnin_ua_rest,id_mnout_ua_rest,copy_bottom_ua_rest,id_mnin_ua_m050,id_mnout_ua_m050,chord_loss_bottom
+TOPO_nodes = $(TOPO_ALL) --bench $*_detail --figures $(TOPO_NODES_$*) --title '$* held nodes at rest, kit resistor model (V and mV, bench $*_detail)'
+TOPO_battery = $(TOPO_ALL) --bench $*_detail --figures b_v,bd_v,prep_over_ib_m050 --title '$* battery nodes at rest and XPREP current over IB at Ix = -0.5 mA, kit resistor model (bench $*_detail)'
+TOPO_common_gate = $(TOPO_ALL) --bench $*_detail --figures $(TOPO_GATE_$*) --title '$* top common-gate device and mirror input at rest, kit resistor model (mV, bench $*_detail)'
+TOPO_top_mirror = $(TOPO_ALL) --bench $*_detail --figures $(TOPO_TOP_$*) --title '$* top mirror at rest and at Ix = -0.5 mA, kit resistor model (uA and mV, bench $*_detail)'
+TOPO_bottom_mirror = $(TOPO_ALL) --bench $*_detail --figures $(TOPO_BOTTOM_$*) --title '$* bottom mirror at rest and at the end of the swing, kit resistor model (uA and mV, bench $*_detail)'
+TOPO_overcopy = $(TOPO_ALL) --bench overcopy --corners tt,ss_cold,sf_cold,fs_hot --figures ratio_l0p7_0p9ua,ratio_l1p0_0p3ua,ratio_l1p0_0p9ua,ratio_l1p5_0p9ua --title 'Id(0.75 V)/Id(0.3 V) of one pfet_01v8_lvt at fixed Vgs, by L and density at 0.3 V (bench overcopy)'
 TOPO_rows = $(TOPO)/$*/flat_op.txt $(TOPO)/$*/flat.txt --rows --title '$* rows of the specification and the study, kit resistor model'
 
 define topo_run
@@ -237,14 +263,15 @@ topology-%: venv
 	rm -rf $$out; mkdir -p $$out; \
 	$(PYTHON) -m ladcc.studies.tempco factors signoff/ladcc.limits.toml > $$out/factors.txt; \
 	$(call topo_run,op -D candidate=$* --at vy=$$vy --at kx=$$kx --at rtc=1 --out $$out/flat_op,$$out/flat_op.txt); \
-	$(call topo_run,$(TOPO_BENCHES) -D candidate=$* --at vy=$$vy --at rtc=1 --out $$out/flat,$$out/flat.txt); \
+	$(call topo_run,$(TOPO_BENCHES) $(TOPO_DETAIL_$*) -D candidate=$* --at vy=$$vy --at rtc=1 --out $$out/flat,$$out/flat.txt); \
+	$(if $(TOPO_DEVICE_$*),$(call topo_run,$(TOPO_DEVICE_$*) --out $$out/device,$$out/device.txt);) \
 	while read corner factor; do \
 		$(call topo_run,op -D candidate=$* --corner $$corner --at vy=$$vy --at kx=$$kx --at rtc=$$factor --out $$out/emulated_op_$$corner,$$out/emulated_op_$$corner.txt); \
 		$(call topo_run,$(TOPO_BENCHES) -D candidate=$* --corner $$corner --at vy=$$vy --at rtc=$$factor --out $$out/emulated_$$corner,$$out/emulated_$$corner.txt); \
 	done < $$out/factors.txt; \
-	cat $$out/flat_op.txt $$out/flat.txt $$out/emulated_*.txt > $$out/all.txt; \
+	cat $$out/flat_op.txt $$out/flat.txt $(if $(TOPO_DEVICE_$*),$$out/device.txt) $$out/emulated_*.txt > $$out/all.txt; \
 	cat $$(find $$out/flat_op $$out/flat -name figures.txt | sort) $$(find $$out -path '*/emulated_*' -name figures.txt | sort) >> $$out/all.txt
-	$(foreach table,$(TOPO_TABLES),$(call topo_table,$(table)) && ) true
+	$(foreach table,$(TOPO_TABLES) $(TOPO_TABLES_$*),$(call topo_table,$(table)) && ) true
 
 clean:
 	rm -rf build

@@ -44,6 +44,12 @@ Every bench instantiates ``xdut x y z vdd 0 ccii rtc={rtc}``, takes its supply f
    * - ``startup``
      - VDD ramped from 0 V in ``{ramp_us}`` (0.1 and 100 us), then held for 10 us
      - ``idd_ratio`` (supply current at the end of the hold over the operating point at full supply)
+   * - ``held_detail``, ``third_detail``
+     - X open, then Ix at -0.5 mA and (``held`` only) +0.5 mA, each run only on its own candidate
+     - held voltages, node b, the top common-gate device and the mirror devices, named in the candidate's section
+   * - ``overcopy``
+     - one pfet_01v8_lvt (cell ``pfet_row``) per row, Vgs set for the row's density at 0.3 V of Vds
+     - ``ratio_l0p7_0p9ua`` and so on (Id at 0.75 V over Id at 0.3 V of Vds, here for L = 0.7 um and 0.9 uA/um)
 
 Device names are not known to a fixed deck, so ``op`` and ``swing`` are command benches. ``python -m ladcc.studies.margins`` walks the netlist from ``ccii`` down to every kit MOS device, replaces each control line ``margins LABEL`` of the deck by prints of that device's vds and vdsat, runs ngspice on the deck with the run's header and netlist, and prints the figures. The kit's pfet reports vds and vdsat with the n-channel sign, so one formula serves both polarities. The four start-up devices of the reference (XMPULL1, XMPULL2, XMDETECT and XMSTART) are left out, as in the bias study, because they are not meant to be saturated. ``signoff sim`` shows at most 30 figures of a run, so every figure, each device's margin included, is also written to ``figures.txt`` in the run's folder as a line of bench ``op-all`` or ``swing-all``, which the tables read.
 
@@ -192,8 +198,8 @@ At tt the two loop methods give 72.79 and 72.98 degrees of phase margin and 5.42
 
 What fails, and why:
 
-* The PMOS diodes XPRD, XPREP and XPIN keep only 1 to 5 mV of Vds - Vdsat at fs 85 C. A diode-connected LVT PMOS in weak inversion there has \|Vgs\| close to its own Vdsat, so the row counts it as out of saturation although the diode conducts as intended. XPFOL has 25.5 mV at fs -40 C with the kit model, and XSINK 59.7 mV at sf -40 C (node b at 105 mV).
-* The X stage carries 0.656 to 0.664 times kx IB at ss -40 C and sf -40 C and 1.20 times at fs 85 C. The battery's PMOS is a diode at about 0.4 to 0.65 V of Vds while XPFOL sees about 0.2 V, which is finding R3-3 of "Design review of the architecture", section "Second round".
+* The PMOS diodes XPRD, XPREP and XPIN keep only 1 to 6 mV of Vds - Vdsat at fs 85 C (table ``diode-hot``). A diode-connected LVT PMOS in weak inversion there has \|Vgs\| close to its own Vdsat, so the row counts it as out of saturation although the diode conducts as intended. XPFOL has 25.5 mV at fs -40 C with the kit model, and XSINK 59.7 mV at sf -40 C (node b at 105 mV).
+* The X stage carries 0.656 to 0.664 times kx IB at ss -40 C and sf -40 C and 1.20 times at fs 85 C. The battery's PMOS is a plain diode, so its Vds is its own \|Vgs\|, far above the Vds of XPFOL, and DIBL skews the ratio, which is finding R3-3 of "Design review of the architecture", section "Second round".
 * The least chord gain is 0.72 to 0.79 and the greatest reaches 1.10, and the small-signal Iz/Ix falls to 0.45 to 0.56 at -0.5 mA. The followers leave saturation at the ends of the swing (XPFOL at +0.25 and +0.5 mA, XNAT or XPOUT at -0.5 mA at the hot corners), and the diode mirrors copy with the Vds of their inputs and not of Z. At ss, sf and fs -40 C the amplifier output reaches its rails, the loop opens, and \|Vx/Ix\| reaches 186 to 286 Ohm.
 * \|Vx/Ix\| at rest reaches 104.3 Ohm at ss 85 C with the kit model and 100.3 Ohm at ss -40 C with the coefficient emulated, because the X stage runs at 77 and 48 uA there.
 * The quiescent current into Z is -143 to +19 uA with Z held at 0.5 to 1.0 V, because the output resistance at Z is only 5.0 to 12.9 kOhm with L = 0.35 um mirrors. With the coefficient emulated that moves Iz/Ix at 100 kHz to 1.070 at fs -40 C.
@@ -202,7 +208,7 @@ What fails, and why:
    :start-after: .. begin diode-rows
    :end-before: .. end diode-rows
 
-The generated file holds every table of the candidate (``diode-op``, ``diode-cold``, ``diode-current``, ``diode-ports``, ``diode-tia``, ``diode-swing``, ``diode-swing_x``, ``diode-swing_nodes``, ``diode-swing_m050``, ``diode-swing_m025``, ``diode-swing_p025``, ``diode-swing_p050``, ``diode-loop`` and ``diode-startup``), each naming the command that made it.
+The generated file holds every table of the candidate (``diode-op``, ``diode-cold``, ``diode-hot``, ``diode-current``, ``diode-ports``, ``diode-tia``, ``diode-swing``, ``diode-swing_x``, ``diode-swing_nodes``, ``diode-swing_m050``, ``diode-swing_m025``, ``diode-swing_p025``, ``diode-swing_p050``, ``diode-loop`` and ``diode-startup``), each naming the command that made it.
 
 .. include:: topology_tables.rst
    :start-after: .. begin diode-swing
@@ -301,7 +307,7 @@ The chosen topology's starting point is the study's netlist, ``doc/studies/topol
 Full swing
 ----------
 
-No candidate reaches a chord gain of 0.95 at Ix = -0.5 mA at every corner, so the row ``ladcc:spec:swing_gain_min`` stays open with the best figure of the chosen candidate, 0.881 at sf -40 C. This study is the first of the three recorded attempts that an out-of-reach row needs. The figures that name the cause are those of candidate ``held``, section "Misses": at tt the top mirror's output carries 155.0 uA at rest against 134.9 uA in its input (744 mV of Vds against 373 mV), and at -0.5 mA 524.8 uA against 551.6 uA (293 mV against 382 mV), which takes 0.094 off the chord gain. The cold corners lose a further few percent in the bottom mirror at +0.5 mA and -0.25 mA. Candidate ``third`` shows that returning the hold current and a 1 um top mirror recover most of the loss (0.934 at fs 85 C), at the cost of the rows named above.
+No candidate reaches a chord gain of 0.95 at Ix = -0.5 mA at every corner, so the row ``ladcc:spec:swing_gain_min`` stays open with the best figure of the chosen candidate, 0.881 at sf -40 C. This study is the first of the three recorded attempts that an out-of-reach row needs. The figures that name the cause are those of candidate ``held``, section "Misses": at tt the top mirror's output carries 154.9 uA at rest against 134.9 uA in its input (744.7 mV of Vds against 373.5 mV), and at -0.5 mA 524.8 uA against 551.6 uA (293.6 mV against 382.5 mV), which takes 0.094 off the chord gain. The cold corners lose a further few percent in the bottom mirror at +0.5 mA and -0.25 mA. Candidate ``third`` shows that returning the hold current and a 1 um top mirror recover most of the loss (0.934 at fs 85 C), at the cost of the rows named above.
 
 .. list-table:: Attempt 1 at the full swing (make studies-topology)
    :header-rows: 1
@@ -355,7 +361,7 @@ Runs
 
 ``signoff sim doc/studies/topology/topology.toml current ports tia swing loop startup --schematic -j 4 -D candidate=NAME --at vy=VY --at rtc=1 --out build/studies/topology/NAME/flat``
 
-and the same two once per corner with ``--corner CORNER --at rtc=FACTOR`` and the folders ``emulated_op_CORNER`` and ``emulated_CORNER``. The op bench runs in its own call because only its deck reads kx. It then writes ``doc/studies/topology_tables.rst`` with ``python -m ladcc.studies.collect``. The first line of that file names the commit of the run, and each table names its command. The row table of each candidate comes from the runs with the kit's resistor model. The target fails when a run gives no figures, and takes about one minute per candidate on four cores.
+and the same two once per corner with ``--corner CORNER --at rtc=FACTOR`` and the folders ``emulated_op_CORNER`` and ``emulated_CORNER``. The op bench runs in its own call because only its deck reads kx. A candidate's own detail bench (``TOPO_DETAIL_NAME`` in the Makefile) joins the second call with the kit's resistor model only, and ``overcopy`` (``TOPO_DEVICE_third``) runs once at the nine corners without ``--at``, because its deck holds no conveyor. It then writes ``doc/studies/topology_tables.rst`` with ``python -m ladcc.studies.collect``. The first line of that file names the commit of the run, and each table names its command. The row table of each candidate comes from the runs with the kit's resistor model. The target fails when a run gives no figures, and takes about one minute per candidate on four cores.
 
 Generated tables
 ----------------

@@ -117,7 +117,7 @@ The signal path, with the bias copies, the replicas and the battery left out::
 Bias
 ~~~~
 
-IBN1 feeds the amplifier. IBN2 enters XNDIODE, and every other current is a copy of it in units of IB/16 (2.5 uA at tt) on nfet_01v8_lvt 10/0.5 fingers or, through XNFEED and XPDIODE, on pfet_01v8_lvt 10/1 fingers.
+IBN1 feeds the amplifier. IBN2 enters XNDIODE, and every other current is a copy of it in units of IB/16 (2.5 uA at 40 uA of IB) on nfet_01v8_lvt 10/0.5 fingers or, through XNFEED and XPDIODE, on pfet_01v8_lvt 10/1 fingers.
 
 .. list-table:: Bias copies
    :header-rows: 1
@@ -153,38 +153,19 @@ IBN1 feeds the amplifier. IBN2 enters XNDIODE, and every other current is a copy
 Battery and replicas
 ~~~~~~~~~~~~~~~~~~~~
 
-The battery is a copy of the X stage at 3/8 of its width. XNREP has its gate on AI and its source on m, and XPREP has its source and well on m and its gate on b. The drain of XNREP is held by XPRIN and XPRCG, whose gate is vcp, so it sits where nd sits. The drain of XPREP (bd) is held by XNBCG, whose gate is vcn and whose density is that of XNCG, so bd sits where pd sits. XNBIN sinks a fixed 1.25 IB and XPLOADQ feeds 0.25 IB into q, so XPREP carries exactly IB at rest. On the negative swing at fs 85 C node q reaches the top of its range and XPLOADQ leaves saturation, so XPREP then carries about 1.1 IB at -0.5 mA (finding R5-3 in ``doc/design_review.rst``). The loop closes from q to b through the follower XNSF. A direct connection of XNBCG to b cannot serve, because b sits above bd at the fs corners (0.70 V at fs 85 C against 0.35 V) and below it at sf -40 C (0.15 V against 0.38 V). XCQ is placed at q to keep the unity-gain frequency of this loop below the pole of node b. The loop was not run on its own, so its stability is seen only through the peaking and phase-margin figures below.
+The battery is a copy of the X stage at 3/8 of its width. XNREP has its gate on AI and its source on m, and XPREP has its source and well on m and its gate on b. The drain of XNREP is held by XPRIN and XPRCG, whose gate is vcp, so it sits where nd sits. The drain of XPREP (bd) is held by XNBCG, whose gate is vcn and whose density is that of XNCG, so bd sits where pd sits. XNBIN sinks a fixed 1.25 IB and XPLOADQ feeds 0.25 IB into q, so XPREP carries IB at rest. On the negative swing at fs 85 C node q reaches the top of its range and XPLOADQ leaves saturation (finding R5-3 of "Design review"), and XPREP then carries 1.10 IB at -0.5 mA. The loop closes from q to b through the follower XNSF. A direct connection of XNBCG to b cannot serve, because b sits above bd at tt and 85 C (0.70 V against 0.35 V at fs 85 C) and below it at -40 C (0.15 V against 0.38 V at sf -40 C). XCQ is placed at q to keep the unity-gain frequency of this loop below the pole of node b. The loop was not run on its own, so its stability is seen only through the peaking and phase-margin figures below.
+
+.. include:: topology_tables.rst
+   :start-after: .. begin held-battery
+   :end-before: .. end held-battery
 
 The held Vds of the top mirror is set by vcp. XPMR is a diode at about the mirror's density, and the divider XRTOP and XRBOT places r1 at 0.6 of its \|Vgs\| below VDD. XPCR, at the density of XPCG, drops from r1 to vcp, so XPCG places nd 0.6 \|Vgs\| of the replica (plus the divider's load) below VDD. The held Vds therefore falls with the mirror's \|Vgs\| at the hot fast corners. Both resistors scale with ``rtc``, and only their ratio sets the share. The bottom held Vds is Vgs of XNMR minus the difference between XNCG and XNCR, which runs at a twentieth of its density.
 
-.. list-table:: Held voltages at Z = 0.75 V, kit resistor model
-   :header-rows: 1
+The held voltages come from the bench ``held_detail``, which leaves X open and Z into 1 kOhm to 0.75 V. ``nd_drop_v`` is VDD - nd, the held Vds of the top mirror input, ``pd_v`` the held Vds of the bottom one and ``vgs_pin_mv`` the \|Vgs\| of XPIN. The same bench then pulls 0.5 mA out of X and pushes 0.5 mA into it to read the mirror devices at the ends of the swing.
 
-   * - Corner
-     - VDD - nd (V)
-     - pd (V)
-     - \|Vgs\| of XPIN (mV)
-     - node b (V)
-   * - tt
-     - 0.374
-     - 0.346
-     - 550
-     - 0.44
-   * - sf -40 C
-     - 0.491
-     - 0.373
-     - 803
-     - 0.15
-   * - ff 85 C
-     - 0.275
-     - 0.279
-     - 377
-     - 0.65
-   * - fs 85 C
-     - 0.240
-     - 0.330
-     - 321
-     - 0.70
+.. include:: topology_tables.rst
+   :start-after: .. begin held-nodes
+   :end-before: .. end held-nodes
 
 Results
 ~~~~~~~
@@ -194,15 +175,34 @@ Results
 Misses
 ~~~~~~
 
-* XPCG and its replica XPRCG are in triode at ff 85 C and fs 85 C, by 40 and 76 mV with the kit model (42 and 78 mV emulated), while XPIN keeps 114 and 72 mV. At fs 85 C the mirror's \|Vgs\| is 321 mV and the held Vds 240 mV, which leaves XPCG 81 mV of Vds against a Vdsat of 157 mV. The two margins add up to about -4 mV there whatever the split, because XPIN's Vdsat is 168 mV. The split favours XPIN: with the held Vds at 0.45 of the replica's \|Vgs\| (203 mV at fs 85 C), XPCG lost only 16 mV but XPIN kept 30 mV, and the top mirror over-copied to Iz/Ix of 1.076 (fs 85 C) and 1.063 (ff 85 C). This is the case of R3-2 in "Design review of the architecture", section "Second round", shown with the top mirror close to diode-connected.
-* The chord gain at -0.5 mA is 0.881 to 0.930. At tt the top output carries 155.0 uA at rest against 134.9 uA in its input (744 mV of Vds against 373 mV), and at -0.5 mA it carries 524.8 uA against 551.6 uA (293 mV against 382 mV). The two copy errors, 20.0 and 26.8 uA, take 0.094 off the chord over 0.5 mA.
-* The chord gain at +0.5 mA is 0.939 to 0.948 at the four cold corners, and at -0.25 mA 0.938 to 0.945 at sf, ff and ss -40 C. At ss -40 C the bottom output carries 139.0 uA at rest against 129.0 uA (755 mV against 423 mV), and at +0.5 mA 517.1 uA against 534.2 uA (284 mV against 425 mV). The bottom held Vds is highest at the cold corners (0.42 to 0.44 V), so both copy errors grow there.
+* XPCG is in triode at ff 85 C and fs 85 C, by 40 and 76 mV with the kit model (42 and 78 mV emulated), and its replica XPRCG by 43 and 79 mV, while XPIN keeps 114 and 72 mV. At fs 85 C the mirror's \|Vgs\| is 321 mV and the held Vds 240 mV, which leaves XPCG 81 mV of Vds against a Vdsat of 156 mV. XPIN's Vdsat is 168 mV, so the two margins add up to the mirror's \|Vgs\| less both Vdsat (``top_headroom_mv``, -3.3 mV at fs 85 C) whatever the split. The split favours XPIN, because a held Vds near XPIN's Vdsat made the top mirror over-copy (see "Attempts"). This is the case of R3-2 in "Design review of the architecture", section "Second round", shown with the top mirror close to diode-connected.
+
+.. include:: topology_tables.rst
+   :start-after: .. begin held-hot
+   :end-before: .. end held-hot
+
+.. include:: topology_tables.rst
+   :start-after: .. begin held-common_gate
+   :end-before: .. end held-common_gate
+
+* The chord gain at -0.5 mA is 0.881 to 0.930 (``chord_m050``). At tt the top output carries 154.9 uA at rest against 134.9 uA in its input (744.7 mV of Vds against 373.5 mV), and at -0.5 mA it carries 524.8 uA against 551.6 uA (293.6 mV against 382.5 mV). The two copy errors take 0.094 off the chord over 0.5 mA (``chord_loss_top``).
+
+.. include:: topology_tables.rst
+   :start-after: .. begin held-top_mirror
+   :end-before: .. end held-top_mirror
+
+* The chord gain at +0.5 mA is 0.939 to 0.943 at the four cold corners (``chord_p050``). At ss -40 C the bottom output carries 139 uA at rest against 128.9 uA (754.8 mV against 423.4 mV), and at +0.5 mA 517.1 uA against 534.2 uA (284.4 mV against 426.2 mV). The bottom held Vds is highest at the cold corners (0.37 to 0.44 V against 0.26 to 0.35 V elsewhere), so both copy errors grow there, and the bottom mirror takes 0.050 to 0.060 off the chord at those corners (``chord_loss_bottom``).
+
+.. include:: topology_tables.rst
+   :start-after: .. begin held-bottom_mirror
+   :end-before: .. end held-bottom_mirror
+
 * At fs 85 C the transimpedance bandwidth (166 MHz) and the current bandwidth (240 MHz) are the lowest, and \|Vx/Ix\| is largest at ss 85 C with the kit model (82.9 Ohm).
 
 Attempts
 ~~~~~~~~
 
-The earlier sizings below were run on the candidate's own decks, kept outside the project, before the study's benches existed. ``make studies`` does not reproduce them.
+The earlier sizings below were run on the candidate's own decks, kept outside the project, before the study's benches existed. ``make studies`` does not reproduce them, so the table records only what each change did.
 
 .. list-table::
    :header-rows: 1
@@ -210,10 +210,10 @@ The earlier sizings below were run on the candidate's own decks, kept outside th
    * - Change
      - Result
    * - bottom replica XNMR 6/0.7 um and XNCR 100 um
-     - XNCG had 1 to 36 mV of margin (pd at 0.37 to 0.51 V), so XNMR was widened to 20 um and XNCR to 200 um (pd 0.26 to 0.44 V, margin 99 mV or more)
+     - pd sat high, and XNCG kept less margin than the row asks at every corner. XNMR was widened to 20 um and XNCR to 200 um, which lowered pd and restored the margin of XNCG.
    * - divider at 0.45 of \|Vgs\|, top mirror 240/0.7 um
-     - XPCG -16 mV and XPIN 30 mV at fs 85 C, Iz/Ix 1.076 (fs 85 C) and 1.063 (ff 85 C), bandwidth 192 to 487 MHz
+     - XPCG came closer to saturation at fs 85 C, but XPIN ran near its Vdsat, the top mirror over-copied and Iz/Ix at 100 kHz rose above its row at ff 85 C and fs 85 C.
    * - same with the top mirror 160/1.0 um
-     - XPCG 55 mV and XPIN 14 mV at fs 85 C, Iz/Ix 1.084 and bandwidth 134 MHz at fs 85 C
+     - XPCG was saturated at fs 85 C, but XPIN's margin fell further, Iz/Ix at 100 kHz stayed above its row and the current bandwidth fell below its row at fs 85 C.
    * - divider at 0.6 of \|Vgs\|, top mirror 240/0.7 um (kept)
-     - the generated tables
+     - the point that the study's benches run, with the figures of the generated tables
