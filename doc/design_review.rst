@@ -5,7 +5,7 @@ The plan in "LADCC architecture" was reviewed before any design work, from nothi
 
 The plan changed after R2-1 to R2-3 and again after the bias runs. "Design review of the architecture" records one more review of each changed plan by a reviewer who had no part in it, in its sections "Second round" and "Third round". Those findings are R3-1 to R3-4 and R4-1 to R4-4 below. R4-2 replaced the PMOS-input error amplifier of the DR-2 fix by an NMOS-input one.
 
-The studies of step 4a and 4b then changed the plan again: the bias reference and the error amplifier were sized (``doc/studies/bias.rst``, ``doc/studies/amp.rst``), and the topology study chose the held-drain candidate (``doc/studies/topology.rst``). The changed plan was reviewed once more by a reviewer who had no part in it, given the statement of work, the locked specification, the plan, the three study documents and their netlists, and nothing else. It worked concrete cases in its own ngspice decks with the model sections of sign-off, reproduced the study's figures first, and stopped at five faults (R5-1 to R5-5).
+The studies of step 4a and 4b then changed the plan again: the bias reference and the error amplifier were sized ("Bias reference", "Error amplifier"), and the topology study chose the held-drain candidate ("Conveyor topology study"). The changed plan was reviewed once more by a reviewer who had no part in it, given the statement of work, the locked specification, the plan, the three study documents and their netlists, and nothing else. It worked concrete cases in its own ngspice decks with the model sections of sign-off, reproduced the study's figures first, and stopped at five faults (R5-1 to R5-5).
 
 Build steps are those of "LADCC architecture", section "Build order". Open rows are named as in ``signoff/pending``.
 
@@ -88,12 +88,12 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - At sf -40 C the PMOS follower (150/0.35 um at 97 uA) needs 0.655 V of \|Vgs\|, so node B sits at 95 mV and the battery sink keeps 4 mV of margin. At Ix = +0.5 mA the amplifier output rails, the loop opens and Vx - Vy is 27.8 mV, while the chord gain still reads 0.952 and passes.
      - high
      - The X port is held over the swing by a locked row, now ``swing_x_resistance`` (see R4-3). The study scans every device, the battery and the bias included, and records the excursions of nodes A and B.
-     - ``make studies-topology``, candidate ``held`` (``doc/studies/topology.rst``, section "Findings of the design review"). Node b rests at 0.150 V at sf -40 C with 108.5 mV of margin on the battery sink, falls to 0.030 V at +0.5 mA without railing the loop, and \|Vx/Ix\| at the four swing points stays at most 30.5 Ohm there and 71.0 Ohm at every corner. The margin over the swing is thin (R5-2) and stays open for the sizing of step 5. The conveyor's own ``swing_x_resistance`` row waits for its netlist and bench, step 4c.
+     - ``make studies-topology``, candidate ``held`` ("Conveyor topology study", section "Findings of the design review"). Node b rests at 0.150 V at sf -40 C with 108.5 mV of margin on the battery sink, falls to 0.030 V at +0.5 mA without railing the loop, and \|Vx/Ix\| at the four swing points stays at most 30.5 Ohm there and 71.0 Ohm at every corner. The margin over the swing is thin (R5-2) and stays open for the sizing of step 5. The conveyor's own ``swing_x_resistance`` row waits for its netlist and bench, step 4c.
    * - R3-2
      - At ff 85 C and fs 85 C the PMOS common-gate device of the held-drain input is out of saturation at rest by 94 and 153 mV (L = 0.7 um). Lowering the held Vds moves the mirror input out instead, and Iz/Ix reaches 1.089 at fs 85 C. One replica serves every corner, so no per-corner setting exists.
      - high
      - The replica tracks the mirror's \|Vgs\|. The study either sizes the top mirror for more \|Vgs\| than the held Vds plus both Vdsat values and the margins, or shows the rows held with the top mirror near diode-connected and lists the missed margin.
-     - ``make studies-topology``, candidate ``held``, bench ``op``. Open and listed: the common-gate device XPCG has -39.9 mV (ff 85 C) and -75.6 mV (fs 85 C) of margin at rest and its replica -43.1 and -78.9 mV, while the mirror input keeps 114.4 and 71.9 mV and every row of the specification holds there. An earlier split of the held Vds moved the loss to the mirror input and raised Iz/Ix to 1.076 (``doc/studies/topology_held.rst``, section "Attempts").
+     - ``make studies-topology``, candidate ``held``, bench ``op``. Open and listed: the common-gate device XPCG has -39.9 mV (ff 85 C) and -75.6 mV (fs 85 C) of margin at rest and its replica -43.1 and -78.9 mV, while the mirror input keeps 114.4 and 71.9 mV and every row of the specification holds there. An earlier split of the held Vds moved the loss to the mirror input and raised Iz/Ix above 1.05 at ff 85 C and fs 85 C ("Conveyor topology study", candidate 2, section "Attempts", a run made outside the project).
    * - R3-3
      - The battery PMOS was a diode at about 0.65 V of Vds against the followers' 0.36 V, so DIBL skewed the class-AB ratio to 0.61 (sf -40 C), 0.69 (ss -40 C) and 1.27 (fs 85 C) times K IB.
      - medium
@@ -103,17 +103,17 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - With a 0.1 us ramp a PMOS-input amplifier conducts only above about 1.32 V (ss -40 C), and node A then slews about 0.7 V at about 6 V/us, so Idd read at the end of the ramp is 0.6 to 0.7 of its final value in a healthy circuit.
      - medium
      - The locked ``startup`` row reads the supply current 10 us after the ramp ends, over the operating point at full supply.
-     - For the reference alone, ``make studies-bias`` (bench ``tr_start`` of ``doc/studies/bias/bias.toml``) reads the supply current 10 us after a 0.1 us and a 100 us ramp at the nine corners with both resistor models, and the ratio lies in 0.999 to 1.002 (``doc/studies/bias.rst``). For the whole conveyor on its schematic, ``make studies-topology`` (candidate ``held``, bench ``startup``) gives 0.993 to 1.006. The locked row on the conveyor's own netlist is step 4c (open row ``ladcc:spec:startup``).
+     - For the reference alone, ``make studies-bias`` (bench ``tr_start`` of ``doc/studies/bias/bias.toml``) reads the supply current 10 us after a 0.1 us and a 100 us ramp at the nine corners with both resistor models, and the ratio lies in 0.999 to 1.002 ("Bias reference"). For the whole conveyor on its schematic, ``make studies-topology`` (candidate ``held``, bench ``startup``) gives 0.993 to 1.006. The locked row on the conveyor's own netlist is step 4c (open row ``ladcc:spec:startup``).
    * - R4-1
      - The threshold-referenced reference is starved at -40 C. Its cascode keeps 1.5 - 0.998 - 0.481 = 21 mV of Vds at sf -40 C against a Vdsat of 284 mV, the sensing device carries 10 to 11 uA instead of IB, IB follows the supply at about 2 %/%, and the start-up device never releases.
      - high
      - The PMOS devices of the reference and every PMOS copy of its gate line are sized for \|Vgs\| of at most about 0.8 V and a Vdsat near 0.1 V at ss -40 C and sf -40 C. The study runs the reference at nine corners with a 5 % supply step and the margin of every bias device.
-     - ``make studies-bias`` (``doc/studies/bias.rst``). The gate line of ``bias_tr`` needs at most 0.791 V of \|Vgs\| with 75 to 82 mV of Vdsat at ss -40 C and sf -40 C, and its feedback device keeps 232 to 256 mV of Vds against 56 to 60 mV of Vdsat there. The study's rows hold the least margin at 50 mV, the start-up current under 1 % of IB and the start-up ratio in 0.95 to 1.05 at every corner with both resistor models.
+     - ``make studies-bias`` ("Bias reference"). The gate line of ``bias_tr`` needs at most 0.791 V of \|Vgs\| with 75 to 82 mV of Vdsat at ss -40 C and sf -40 C, and its feedback device keeps 232 to 256 mV of Vds against 56 to 60 mV of Vdsat there. The study's rows hold the least margin at 50 mV, the start-up current under 1 % of IB and the start-up ratio in 0.95 to 1.05 at every corner with both resistor models.
    * - R4-2
      - No Vy serves both the battery sink and a PMOS-input amplifier's tail at sf -40 C. The sink needs Vy of at least 0.81 V, which leaves the tail 0.07 V against the 0.28 V that a tail copied from the reference needs.
      - high
      - The error amplifier is NMOS-input with a PMOS mirror load, with its tail in weak inversion from a low-Vdsat copy. Node B gets room from a wide battery sink and a wider PMOS follower before Vy is raised.
-     - ``make studies-amp`` (``doc/studies/amp.rst``). The NMOS-input amplifier fed by ``bias_tr`` keeps at least 87.7 mV of tail margin at Vy = 0.75 V at every corner with both resistor models (least at fs -40 C), and 233 mV or more at Vy = 0.9 V with the ideal bias. The NMOS pair test cell ``pair_n2d`` passes DRC, LVS and extraction in ``signoff run``, but the pair chosen in the study (2.5/1 um fingers) still needs a cell of its own. Node B's room is shown in the topology study (R3-1, R5-2).
+     - ``make studies-amp`` ("Error amplifier"). The NMOS-input amplifier fed by ``bias_tr`` keeps at least 87.7 mV of tail margin at Vy = 0.75 V at every corner with both resistor models (least at fs -40 C), and 233 mV or more at Vy = 0.9 V with the ideal bias. The NMOS pair test cell ``pair_n2d`` passes DRC, LVS and extraction in ``signoff run``, but the pair chosen in the study (2.5/1 um fingers) still needs a cell of its own. Node B's room is shown in the topology study (R3-1, R5-2).
    * - R4-3
      - A 10 mV limit on the change of Vx - Vy over the swing fails a working loop. Node A moves 0.25 to 0.27 V over the swing and a single-stage amplifier of gain near 8 turns that into 16 to 34 mV, while the same loop holds \|Zx\| near 23 Ohm at 1 MHz.
      - high
@@ -123,7 +123,7 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - The X-resistance budget gave 170 Ohm open-loop at 100 uA where 1/((21 + 16) /V x 100 uA) = 270 Ohm, and checked the corner of lowest IB instead of lowest gm (ss 85 C). With a loop gain of 3.7 there, Rx is about 71 Ohm.
      - low
      - The figure is corrected, and the budget is checked at ss 85 C with the resistor's temperature coefficient both dropped and emulated.
-     - ``make studies-amp``, bench ``servo`` of ``doc/studies/amp/amp_real.toml`` (``doc/studies/amp.rst``, section "Bias reference"). At ss 85 C the simulated open-loop r0 is 386 Ohm (gm/Id of 13.9 /V for the native and 12.1 /V for the PMOS, below the plan's 21 and 16), the loop gain at 1 MHz is 5.55 with the kit's resistor model and 6.40 with the coefficient emulated, and \|Zx\| is 68.3 and 59.4 Ohm. The budget on the conveyor itself is for steps 4b and 5.
+     - ``make studies-amp``, bench ``servo`` of ``doc/studies/amp/amp_real.toml`` ("Error amplifier", section "Bias reference"). At ss 85 C the simulated open-loop r0 is 386 Ohm (gm/Id of 13.9 /V for the native and 12.1 /V for the PMOS, below the plan's 21 and 16), the loop gain at 1 MHz is 5.55 with the kit's resistor model and 6.40 with the coefficient emulated, and \|Zx\| is 68.3 and 59.4 Ohm. The budget on the conveyor itself is for steps 4b and 5.
    * - R5-1
      - The output resistance at Z of the chosen candidate is 9.6 kOhm (ff -40 C) to 16.5 kOhm (ss 85 C), against the 40 kOhm of "LADCC architecture", "Budgets", paragraph "Iz/Ix accuracy". Iz/Ix at 100 kHz reads 0.974 to 1.034 with 1 kOhm at Z only because a 7 to 11 % small-signal over-copy of the mirrors (outputs near 0.75 V of Vds, inputs held at 0.25 to 0.49 V) cancels a 6 to 9 % loss into Rz. Into a short it is 1.068 to 1.107, and with 2 kOhm 0.890 to 0.970, below 0.95 at five corners.
      - medium

@@ -208,7 +208,7 @@ Bias reference
 
 The ideal current is the subcircuit ``amp_bias`` (ports IBIAS, VDD, VSS) in ``doc/studies/amp/bias_ideal.spice``, a current source of ``{ib}`` from VDD into IBIAS. Every bench instantiates it as ``xbias ibias vdd 0 amp_bias rtc={rtc}``. The ideal source ignores ``rtc``, so the ideal runs pass ``--at rtc=1``.
 
-``doc/studies/amp/amp_real.toml`` runs the ``servo`` bench with ``amp_bias`` taken from ``doc/studies/amp/bias_real.spice``, where the first output of ``bias_tr`` ("Bias reference", ``doc/studies/bias.rst``) feeds IBIAS and its second output a spare diode. ``rtc`` then scales the length of the reference's resistor, once at 1 (the kit's model) and once at the emulated factor of each corner's temperature. The benches keep ``{ib}`` at 30, 40 or 50 uA for the node-A load, which stands for the X-stage current. The last two tables of the generated file hold these runs.
+``doc/studies/amp/amp_real.toml`` runs the ``servo`` bench with ``amp_bias`` taken from ``doc/studies/amp/bias_real.spice``, where the first output of ``bias_tr`` ("Bias reference", "Bias reference") feeds IBIAS and its second output a spare diode. ``rtc`` then scales the length of the reference's resistor, once at 1 (the kit's model) and once at the emulated factor of each corner's temperature. The benches keep ``{ib}`` at 30, 40 or 50 uA for the node-A load, which stands for the X-stage current. The last two tables of the generated file hold these runs.
 
 .. list-table:: Amplifier fed by bias_tr, output at 0.49 to 1.0 V, Vy = 0.75 V (make studies-amp, amp_real.toml)
    :header-rows: 1

@@ -300,7 +300,7 @@ The held-drain candidate ``held`` is chosen. It is the only one that holds all s
 
 The third candidate's return of the hold current at the held node and its longer top mirror are the levers that lifted the -0.5 mA end from 0.881 to 0.934. They go to the sizing of step 5 as options of the chosen topology, where the optimiser can trade them against the bandwidth and the over-copy of the bottom mirror.
 
-A review of the changed plan, by a reviewer who had no part in it and was given only the statement of work, the specification, the plan and these studies, found five faults in the chosen candidate (R5-1 to R5-5 in ``doc/design_review.rst``). None of them fails a row of the specification at its corners, but two of them narrow the margins that the sizing of step 5 must restore: the output resistance at Z is 9.6 to 16.5 kOhm, so Iz/Ix meets its row with the 1 kOhm load only because the mirrors' over-copy and the loss into Rz cancel, and the node-b follower runs out of headroom over the swing at sf -40 C.
+A review of the changed plan, by a reviewer who had no part in it and was given only the statement of work, the specification, the plan and these studies, found five faults in the chosen candidate (R5-1 to R5-5 in "Design review"). None of them fails a row of the specification at its corners, but two of them narrow the margins that the sizing of step 5 must restore: the output resistance at Z is 9.6 to 16.5 kOhm, so Iz/Ix meets its row with the 1 kOhm load only because the mirrors' over-copy and the loss into Rz cancel, and the node-b follower runs out of headroom over the swing at sf -40 C.
 
 The chosen topology's starting point is the study's netlist, ``doc/studies/topology/ccii_held.spice``, with Vy = 0.8 V and kx = 8/3. The Jinja2 netlist of step 4c is to be written from it.
 
@@ -338,7 +338,7 @@ Each finding of "Design review of the architecture", sections "Second round" and
      - Status
    * - R3-1, node B and the battery sink at the cold corners
      - Node b rests at 0.150 V at sf -40 C and 0.195 V at ss -40 C, where the battery sink XNSINK keeps 108.5 and 154.8 mV of margin and XNBIN 334.8 and 387.0 mV (kit model, Z at 0.75 V). Over the swing node b falls to 0.030 V (sf -40 C) and 0.069 V (ss -40 C) at +0.5 mA, while node A moves between 0.640 and 0.880 V (sf -40 C) and 0.737 and 0.989 V (ss -40 C). \|Vx/Ix\| at the four swing points is at most 30.5 Ohm at sf -40 C and 38.4 Ohm at ss -40 C (bench ``swing``).
-     - holds at the four points with Vy = 0.8 V: the loop does not rail, and \|Vx/Ix\| over the swing stays at most 71.0 Ohm at every corner. The margin over the swing is thin, because the battery sink XNSINK leaves saturation at +0.5 mA at sf -40 C and the battery collapses near +0.7 mA (+0.4 mA at Vy = 0.75 V), finding R5-2 of ``doc/design_review.rst``, which stays open for the sizing
+     - holds at the four points with Vy = 0.8 V: the loop does not rail, and \|Vx/Ix\| over the swing stays at most 71.0 Ohm at every corner. The margin over the swing is thin, because the battery sink XNSINK leaves saturation at +0.5 mA at sf -40 C and the battery collapses near +0.7 mA (+0.4 mA at Vy = 0.75 V), finding R5-2 of "Design review", which stays open for the sizing
    * - R3-2, the top common-gate device at the fast hot corners
      - XPCG has -39.9 mV (ff 85 C) and -75.6 mV (fs 85 C) of margin at rest with the kit model, its replica XPRCG -43.1 and -78.9 mV, while the mirror input XPIN keeps 114.4 and 71.9 mV. The rows hold there, with the top mirror close to diode-connected (bench ``op``).
      - open, listed: the missed margin stands as the plan's second option allows, and the device_margin row of the study fails at those two corners
