@@ -24,6 +24,7 @@ layouts: venv
 netlists: venv
 	mkdir -p build/netlist
 	$(PYTHON) -m ladcc.budget --spice build/netlist/swing.spice
+	$(PYTHON) -m ladcc.ccii.netlist build/netlist/ccii.spice
 
 rings: layouts
 	$(RING_CHECK)

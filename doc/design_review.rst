@@ -82,13 +82,13 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - The figure ``rx_ohm`` is not defined as a magnitude. With the dominant pole at node A the X impedance at 1 MHz is mostly inductive, Zx = R0/(1 - jT). At ss -40 C with R0 = 335 Ohm and T = 1.6, the real part is 335/3.56 = 94 Ohm and passes, while the magnitude is 335/1.89 = 178 Ohm (reactance 151 Ohm, phase 58 degrees).
      - medium
      - ``rx_ohm`` is the magnitude of Vx/Ix at 1 MHz, in the port bench, the optimiser and the topology study alike.
-     - The case holds. ``make studies`` runs ``doc/studies/r2_3_rx_definition.spice``, an ideal integrating loop with R0 = 335 Ohm and unity gain at 1.6 MHz, which gives 94.1 Ohm real part and 177.6 Ohm magnitude at 1 MHz. The port bench is not built yet, step 4 (open row ``unbuilt:bench_ports``).
+     - The case holds. ``make studies`` runs ``doc/studies/r2_3_rx_definition.spice``, an ideal integrating loop with R0 = 335 Ohm and unity gain at 1.6 MHz, which gives 94.1 Ohm real part and 177.6 Ohm magnitude at 1 MHz. The sign-off bench ``ports`` takes the magnitude, and ``python -m ladcc.checks.benches`` compares it at tt with R0/(1 + T) from the X-stage operating point and the loop bench (43.76 against 43.60 Ohm, and 79.4 against 79.1 degrees of phase).
 
    * - R3-1
      - At sf -40 C the PMOS follower (150/0.35 um at 97 uA) needs 0.655 V of \|Vgs\|, so node B sits at 95 mV and the battery sink keeps 4 mV of margin. At Ix = +0.5 mA the amplifier output rails, the loop opens and Vx - Vy is 27.8 mV, while the chord gain still reads 0.952 and passes.
      - high
      - The X port is held over the swing by a locked row, now ``swing_x_resistance`` (see R4-3). The study scans every device, the battery and the bias included, and records the excursions of nodes A and B.
-     - ``make studies-topology``, candidate ``held`` ("Conveyor topology study", section "Findings of the design review"). Node b rests at 0.150 V at sf -40 C with 108.5 mV of margin on the battery sink, falls to 0.030 V at +0.5 mA without railing the loop, and \|Vx/Ix\| at the four swing points stays at most 30.5 Ohm there and 71.0 Ohm at every corner. The margin over the swing is thin (R5-2) and stays open for the sizing of step 5. The conveyor's own ``swing_x_resistance`` row waits for its netlist and bench, step 4c.
+     - ``make studies-topology``, candidate ``held`` ("Conveyor topology study", section "Findings of the design review"). Node b rests at 0.150 V at sf -40 C with 108.5 mV of margin on the battery sink, falls to 0.030 V at +0.5 mA without railing the loop, and \|Vx/Ix\| at the four swing points stays at most 30.5 Ohm there and 71.0 Ohm at every corner. The margin over the swing is thin (R5-2) and stays open for the sizing of step 5. On the conveyor's netlist, ``signoff run`` holds ``swing_x_resistance`` on the schematic at 71.0 Ohm or less (ss 85 C).
    * - R3-2
      - At ff 85 C and fs 85 C the PMOS common-gate device of the held-drain input is out of saturation at rest by 94 and 153 mV (L = 0.7 um). Lowering the held Vds moves the mirror input out instead, and Iz/Ix reaches 1.089 at fs 85 C. One replica serves every corner, so no per-corner setting exists.
      - high
@@ -118,7 +118,7 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - A 10 mV limit on the change of Vx - Vy over the swing fails a working loop. Node A moves 0.25 to 0.27 V over the swing and a single-stage amplifier of gain near 8 turns that into 16 to 34 mV, while the same loop holds \|Zx\| near 23 Ohm at 1 MHz.
      - high
      - The locked row is ``swing_x_resistance``, the largest \|Vx/Ix\| at 1 MHz around the four swing points, at most 100 Ohm. The change of Vx - Vy is printed and not gated.
-     - ``make studies-topology``, candidate ``held``, bench ``swing``: \|Vx/Ix\| at 1 MHz at the four points is at most 71.0 Ohm and Vx - Vy changes by -2.4 to +4.9 mV, with node A between 0.433 and 0.995 V. The conveyor's own row waits for its netlist and bench, step 4c (open row ``ladcc:spec:swing_x_resistance``).
+     - ``make studies-topology``, candidate ``held``, bench ``swing``: \|Vx/Ix\| at 1 MHz at the four points is at most 71.0 Ohm and Vx - Vy changes by -2.4 to +4.9 mV, with node A between 0.433 and 0.995 V. On the conveyor's netlist the row is met on the schematic at nine corners, at most 71.0 Ohm (ss 85 C), and stays open for the layout (open row ``ladcc:spec:swing_x_resistance``).
    * - R4-4
      - The X-resistance budget gave 170 Ohm open-loop at 100 uA where 1/((21 + 16) /V x 100 uA) = 270 Ohm, and checked the corner of lowest IB instead of lowest gm (ss 85 C). With a loop gain of 3.7 there, Rx is about 71 Ohm.
      - low
@@ -143,7 +143,7 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - The multi-finger devices of ``bias_tr`` had ``m`` without ``mult``, so the kit gave all fingers of a device one mismatch draw. Over 40 samples at tt the sigma of the X-stage current ratio read 5.4 % instead of 3.4 %, and of the supply current 26.5 uA instead of 12.6 uA. The Y-to-X offset was unaffected (1.68 against 1.66 mV).
      - low
      - ``bias_tr`` and ``bias_cgm`` now set ``mult`` equal to ``m`` on every multi-finger device, as the amplifier does. The Jinja2 netlist of step 4c must do the same.
-     - The netlists in ``doc/studies/bias/``. No figure of the studies changes, because mismatch is off in every run but the amplifier's offset bench. The netlist rule is for step 4c (open row ``unbuilt:netlist``).
+     - The netlists in ``doc/studies/bias/``. No figure of the studies changes, because mismatch is off in every run but the amplifier's offset bench. The conveyor's Jinja2 netlist sets ``mult`` equal to ``m`` on every multi-finger kit device, and a test of the renderer holds it to that. With it the offset sigma over 40 samples at tt is 1.66 mV on the schematic.
    * - R5-5
      - THD at 4 MHz and 0.5 Vpp at Z is -37.7 dB at sf -40 C (HD2 1.2 %), -38.9 dB at ss -40 C and -39.4 dB at sf 85 C, against the -40 dB of the stretch row, and -41.2 dB at tt, in the reviewer's own decks.
      - low

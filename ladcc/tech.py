@@ -150,9 +150,9 @@ MARKER_WIDTH = {"lvtn": "lvtn.1a", "hvi": "hvi.1", "hvntm": "hvntm.1"}
 
 # model bins of the devices drawn here
 DEVICES = {
-    "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "channel": "n", "min_l": 0.15, "min_w": 0.42,
+    "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "channel": "n", "min_l": 0.15, "max_l": 20.0, "min_w": 0.42,
                       "markers": LVT_MARKERS},
-    "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "channel": "p", "min_l": 0.35, "min_w": 0.42,
+    "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "channel": "p", "min_l": 0.35, "max_l": 20.0, "min_w": 0.42,
                       "markers": LVT_MARKERS},
     "nfet_03v3_nvt": {"model": "sky130_fd_pr__nfet_03v3_nvt", "channel": "n", "min_l": 0.5, "max_l": 0.9, "min_w": 0.42,
                       "markers": NATIVE_MARKERS},

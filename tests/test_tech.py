@@ -94,3 +94,22 @@ def test_snap():
     assert tech.snap(0.4226) == 425
     assert tech.snap_up(421) == 425
     assert tech.rule_nm("m1.2") == 140
+
+
+def kit_bins(device):
+    text = (tech.kit_dir() / "libs.tech" / "combined" / "continuous" / "models_fet.spice").read_text()
+    start = re.search(rf"(?im)^\.subckt\s+sky130_fd_pr__{device}\s", text)
+    assert start, device
+    body = text[start.start():text.index(".ends", start.start())]
+    bins = [(float(low) * 1e6, float(high) * 1e6)
+            for low, high in re.findall(r"(?i)lmin\s*=\s*(\S+)\s*\+?\s*lmax\s*=\s*(\S+)", body)]
+    assert bins, device
+    return min(low for low, _ in bins), max(high for _, high in bins)
+
+
+@pytest.mark.parametrize("device", sorted(tech.DEVICES))
+def test_lengths_lie_in_the_kit_bins(device):
+    low, high = kit_bins(device)
+    limits = tech.DEVICES[device]
+    assert limits["min_l"] == pytest.approx(low, abs=1e-6)
+    assert limits["min_l"] < limits["max_l"] <= high + 1e-6

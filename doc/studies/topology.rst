@@ -302,7 +302,7 @@ The third candidate's return of the hold current at the held node and its longer
 
 A review of the changed plan, by a reviewer who had no part in it and was given only the statement of work, the specification, the plan and these studies, found five faults in the chosen candidate (R5-1 to R5-5 in "Design review"). None of them fails a row of the specification at its corners, but two of them narrow the margins that the sizing of step 5 must restore: the output resistance at Z is 9.6 to 16.5 kOhm, so Iz/Ix meets its row with the 1 kOhm load only because the mirrors' over-copy and the loss into Rz cancel, and the node-b follower runs out of headroom over the swing at sf -40 C.
 
-The chosen topology's starting point is the study's netlist, ``doc/studies/topology/ccii_held.spice``, with Vy = 0.8 V and kx = 8/3. The Jinja2 netlist of step 4c is to be written from it.
+The chosen topology's starting point is the study's netlist, ``doc/studies/topology/ccii_held.spice``, with Vy = 0.8 V and kx = 8/3. The Jinja2 netlist of step 4c takes its sizing from it and simulates to the same operating point.
 
 Full swing
 ----------
@@ -347,7 +347,7 @@ Each finding of "Design review of the architecture", sections "Second round" and
      - fixed
    * - R3-4, start-up of the whole conveyor
      - The supply current 10 us after a 0.1 us and a 100 us ramp is 0.993 to 1.006 of its operating-point value at every corner with both resistor models (bench ``startup``)
-     - fixed on the schematic. The locked ``startup`` row is judged by sign-off once the conveyor and its bench are built, step 4c
+     - fixed on the schematic. Sign-off holds the locked ``startup`` row on the conveyor's schematic at 0.995 to 1.006
    * - R4-3, the X port over the swing
      - \|Vx/Ix\| at 1 MHz at the four points is at most 71.0 Ohm (ss 85 C), and Vx - Vy changes by -2.4 to +4.9 mV from its value at Ix = 0 (bench ``swing``). Node A spans 0.433 V (sf 85 C, +0.5 mA) to 0.995 V (fs -40 C, -0.5 mA). The bottom of that range lies below the lower edge of the amplifier's 3 dB output range at the hot corners (0.421 to 0.476 V at Vy = 0.75 V in "Error amplifier"), where the amplifier's gain falls, but the X resistance holds there (42.2 Ohm at sf 85 C, +0.5 mA).
      - fixed: ``swing_x_resistance`` holds, and the change of Vx - Vy is printed and not gated

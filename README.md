@@ -10,6 +10,10 @@ Every layout and netlist is generated from source, and the machine's `signoff` c
 |---|---|
 | `make` | builds every layout and netlist, then runs the whole sign-off (`signoff run signoff/ladcc.toml`) |
 | `make test` | builds, runs pytest on `tests/`, then runs the whole sign-off. `.ci/run` calls this |
+| `make netlists` | renders the conveyor netlist `build/netlist/ccii.spice` and the swing parameters `build/netlist/swing.spice` |
+| `python -m ladcc.ccii.netlist OUT [--sizing FILE]` | renders the conveyor netlist from `ladcc/ccii/sizing.json` or another sizing file |
+| `python -m ladcc.checks.benches [--corner NAME]` | compares `rx_ohm` and `pm_deg` of the sign-off benches with a hand value and a loop probe (tt by default) |
+| `signoff sim signoff/ladcc.toml BENCH --corner tt --schematic` | runs one conveyor bench and prints everything it prints, while designing |
 
 Both create the virtual environment `.venv` from `requirements.txt` on first use. `.ci/run` installs the Debian packages it needs (`make`, `patch`, `rsync`) when they are missing, prints the open list and then runs `make test`.
 
@@ -22,7 +26,7 @@ The machine must provide:
 | `PDK_ROOT` with `sky130A` | the process kit |
 | Python 3.11 | for the virtual environment |
 
-The Python packages are pinned in `requirements.txt` and are only those the project imports so far: `klayout`, `sympy` and `pytest`. `numpy` and the other packages of the statement of work are added when code first imports them.
+The Python packages are pinned in `requirements.txt` and are only those the project imports so far: `klayout`, `sympy`, `pytest` and `jinja2`. `numpy` and the other packages of the statement of work are added when code first imports them.
 
 ## Primitives
 
@@ -122,6 +126,92 @@ The check prints one line per device that fails, with the cell, the device and i
 
 The 1 Vpp full scale sets the output swing of the transimpedance stage to Z from 0.25 V to 1.25 V around 0.75 V, which is 0.5 mA peak into 1 kOhm. `make netlists` writes these as `.param` lines to `build/netlist/swing.spice` for the benches.
 
+## Conveyor
+
+The conveyor is the held-drain class-AB CCII+ that the topology study chose ("Conveyor topology study", section "Candidate 2: held-drain mirror inputs"). A native NMOS follower and a PMOS follower drive X from node A and node B, a floating battery of replicas sets their quiescent current, and the follower drain currents enter two 1:1 mirrors whose inputs are held by flipped voltage followers and whose outputs join at Z. An NMOS-input error amplifier compares X with Y and drives node A. The threshold-referenced reference `bias_tr` and its start-up branch sit inside the cell, so the conveyor has no bias pin. Y is held at 0.8 V.
+
+| Port | Direction | DC level | Function |
+|---|---|---|---|
+| X | input and output | Vy | low-impedance current input, Vx follows Vy |
+| Y | input | 0.8 V | high-impedance voltage input |
+| Z | output | 0.75 V into the load | high-impedance current output, Iz = Ix |
+| VDD | supply | 1.5 V | |
+| VSS | supply | 0 V | substrate |
+
+The currents Ix and Iz are taken positive into the port.
+
+### Netlist
+
+`make netlists` runs `python -m ladcc.ccii.netlist build/netlist/ccii.spice`, which renders the Jinja2 template `ladcc/ccii/ccii.spice.j2` with the sizing file `ladcc/ccii/sizing.json`. The template holds the connectivity. The sizing file holds the device, W, L and finger count of every transistor, the width and length of every resistor and the size and unit count of every MIM capacitor, and its `source` entry says where the values come from. The values are the topology study's held-drain point until the optimiser of step 5 writes the file, and the layout of step 6 will be drawn from the same file.
+
+| Subcircuit | Ports | Contents |
+|---|---|---|
+| `ccii` | X Y Z VDD VSS | `ccii_core` with AO and AI joined as node A |
+| `ccii_core` | X Y Z VDD VSS AO AI | X stage, battery, held-drain mirrors, bias copies, `bias_tr` and `amp` |
+| `bias_tr` | VDD VSS IBN1 IBN2 | threshold-referenced reference with its start-up branch |
+| `amp` | INP INN OUT VDD VSS IBIAS | error amplifier, with its pole capacitor on OUT |
+
+The netlist holds only kit devices. Every kit device of more than one finger gets `mult` equal to `m`, because the kit draws one mismatch sample per `mult` and ignores `m`, and the project's own subcircuits take no `m`. The resistor lengths are plain numbers, so the studies' emulation of the resistor's temperature coefficient is not part of this netlist.
+
+The renderer writes nothing and exits with 1 when the sizing file has a missing or unused entry, a value that is not a number, a W below the device's minimum, an L outside the device's model bins, a size off the 5 nm grid, a resistor width that Magic does not extract, or an unknown device. The bins are those of `ladcc/tech.py`: 0.15 to 20 um for nfet_01v8_lvt, 0.35 to 20 um for pfet_01v8_lvt and 0.5 to 0.9 um for nfet_03v3_nvt. `tests/test_netlist.py` renders `tests/cases/ccii_sizing.json` and compares the result with `tests/cases/ccii_netlist.spice`.
+
+The rendered netlist has the device lines of the study's netlists, and it simulates to the same operating point. At each of the nine corners the X-stage current and the supply current agree with the study's netlist in every printed digit (99.146 uA and 0.66212 mA at tt).
+
+### Benches
+
+Each bench in `benches/` is a plain ngspice deck that instantiates the conveyor as `xdut x y z vdd 0 ccii`, takes its supply from `{vdd}` and holds Y at 0.8 V. The decks reach only the five ports, so they will run unchanged on the extracted netlist. Z goes into 1 kOhm to 0.75 V unless the table says otherwise.
+
+| Bench | Set-up | Figures |
+|---|---|---|
+| `dc` | X open | `offset_mv` (Vx - Vy), `idd_ma` |
+| `current` | AC current into X | `gain` (\|Iz/Ix\| at 100 kHz), `bw_mhz`, `peak_db`, `phase_deg` |
+| `ports` | each port driven in turn, the others held, Z held at 0.75 V | `rx_ohm` and `rx_deg` (Vx/Ix at 1 MHz), `ry_kohm` at 1 MHz, `rz_kohm` at 100 kHz |
+| `voltage` | AC at Y, X into 1 kOhm to 0.8 V | `gain` (\|Vx/Vy\| at 100 kHz), `bw_mhz` |
+| `tia` | AC current into X, 1 kOhm and 0.5 pF at Z | `bw_mhz`, `zt_kohm` at 100 kHz |
+| `swing` | DC sweep of Ix from -0.5 to 0.5 mA, then an operating point and an AC run at each point | `gain_min`, `gain_max`, `rx_ohm`, and at each point `ss_*` (\|Iz/Ix\| at 100 kHz), `rx_*` and `dvx_*_mv` (change of Vx - Vy from Ix = 0) |
+| `loop` | AC at Y, X open | `pm_deg`, `ugf_mhz`, `crossings`, and T at 1 MHz (`t_1meg`, `t_1meg_deg`) |
+| `startup` | VDD ramped from 0 V in `{ramp_us}` and held for 10 us | `idd_ratio` |
+
+The loop gain is T = H/(1 - H) for H = Vx/Vy. The deck writes \|T\| and its unwrapped phase, and `python -m ladcc.studies.loop` runs as the bench's post script and keeps the least margin over every unity crossing. Sign-off runs the `dc` bench over 40 mismatch samples at tt for `offset_sigma`, as well as at the nine corners for `supply_current`. The `voltage` bench has no row in the specification, so `signoff/ladcc.toml` gives it two stretch rows without a limit (`voltage_gain` and `voltage_bandwidth`), which make sign-off run it and print its figures.
+
+### Bench checks
+
+`python -m ladcc.checks.benches` checks the sense and scale of `rx_ohm` and `pm_deg`. It runs the `ports` and `loop` benches with `signoff sim --schematic` at one corner, and two decks of its own in `ladcc/checks/decks/`. The first reads the X-stage followers at the operating point of the `ports` bench, and the second breaks the loop at node A of `ccii_core` with Middlebrook's voltage and current injections. The hand value of Vx/Ix is R0/(1 + T), with T at 1 MHz from the `loop` bench and R0 = 1/(gm_n + gmb_n + gds_n + gm_p + gds_p), which is the whole conductance at X. The plan's 1/(gm_n + gm_p) leaves out the native follower's body and both output conductances and reads 16 % high at tt (342 against 295 Ohm).
+
+| Comparison | Limit | tt |
+|---|---|---|
+| `rx_ohm` against \|R0/(1 + T)\| | 10 % | 43.76 against 43.60 Ohm |
+| `rx_deg` against the phase of R0/(1 + T) | 10 deg | 79.4 against 79.1 deg |
+| \|T\| at 1 MHz against the probe | 10 % | 6.653 against 6.765 |
+| phase of T at 1 MHz against the probe | 5 deg | -87.6 against -87.7 deg |
+| `pm_deg` against the probe | 3 deg | 68.28 against 68.36 deg |
+| `ugf_mhz` against the probe | 10 % | 5.77 against 5.84 MHz |
+
+A factor of 2 in either magnitude fails its comparison. The real part of Vx/Ix, about a fifth of the magnitude at tt, fails the first two. A current taken out of X turns `rx_deg` by 180 degrees, and a loop of the wrong sign turns the phase of T and `pm_deg`. The check exits with 1 on a mismatch and with 2 when a run fails or a figure is missing. pytest runs it at tt.
+
+### Results on the schematic
+
+Until the layout of step 6 exists, sign-off holds every row on the schematic as its `ROW/schematic` item. Each `ROW` item fails with "ccii has no layout yet" and stays on the open list through its locked row. The table comes from `signoff run signoff/ladcc.toml -j 4` (signoff 1.6c) on the tree that adds the netlist and the benches to commit 710733e. The worst corner is the one nearest the limit.
+
+| Row | Limit | Worst | Corner | Nine corners | Status |
+|---|---|---|---|---|---|
+| `current_gain` | 0.95 to 1.05 | 1.034 | `fs_hot` | 0.974 to 1.034 | met |
+| `current_bandwidth` | at least 150 MHz | 239.8 MHz | `fs_hot` | 239.8 to 500.0 MHz | met |
+| `x_resistance` | at most 100 Ohm | 82.9 Ohm | `ss_hot` | 20.2 to 82.9 Ohm | met |
+| `offset_sigma` | at most 5 mV | 1.66 mV | `tt`, 40 samples | | met |
+| `tia_bandwidth` | at least 20 MHz | 166.3 MHz | `fs_hot` | 166.3 to 257.2 MHz | met |
+| `supply_current` | at most 1.5 mA | 0.820 mA | `ff_cold` | 0.551 to 0.820 mA | met |
+| `swing_gain_min` | at least 0.95 | 0.881 | `sf_cold` | 0.881 to 0.930 | missed, open |
+| `swing_gain_max` | at most 1.05 | 1.027 | `fs_hot` | 0.976 to 1.027 | met |
+| `swing_x_resistance` | at most 100 Ohm | 71.0 Ohm | `ss_hot` | 22.0 to 71.0 Ohm | met |
+| `current_peaking` | at most 1 dB | 0.016 dB | `fs_cold` | 0.006 to 0.016 dB | met |
+| `phase_margin` | at least 55 deg | 65.8 deg | `ff_hot` | 65.8 to 71.7 deg | met |
+| `startup` | 0.95 to 1.05 | 1.006 | `ff_cold`, 0.1 us ramp | 0.995 to 1.006 (both ramps) | met |
+| `voltage_gain` | none | | | 0.974 to 0.978 | printed |
+| `voltage_bandwidth` | none | | | 4.29 to 10.34 MHz | printed |
+
+The stretch rows `thd`, `x_noise` and `area` are not measured yet. The least chord gain is short of its row through the top mirror's over-copy at rest, as the topology study found, and `ladcc:spec:swing_gain_min/schematic` holds it open. The output resistance at Z is 9.6 kOhm (`ff_cold`) to 16.5 kOhm (`ss_hot`) in the `ports` bench, against the 40 kOhm that the sizing of step 5 must reach (review finding R5-1).
+
 ## Faults
 
 Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project and must see caught.
@@ -147,16 +237,19 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 ## CI time
 
-CI must finish within 60 minutes on a 2-core machine, and the target is 45. The figures below come from one run of `.ci/run` on a clean clone of commit "Study tables regenerated by make studies" (0ba0f7c), pinned to two cores with `taskset -c 0,1`, with `SIGNOFF_FLAGS="-j 2"` and an empty HOME.
+CI must finish within 60 minutes on a 2-core machine, and the target is 45. The figures below come from one run of `make test SIGNOFF_FLAGS="-j 2"` pinned to two cores with `taskset -c 0,1`, in a working tree whose virtual environment was already in place, so the package install is not counted. The sign-off steps are the seconds that `report.json` gives for each check, and the whole sign-off is timed in a separate run with the same flags.
 
 | Step | Seconds |
 |---|---|
-| whole `.ci/run`, wall time | 47 |
-| pytest (508 tests) | 17 |
-| sign-off `drc` | 7.3 |
-| sign-off `lvs` | 5.5 |
-| sign-off `pex` | 6.6 |
-| sign-off `faults` (two faults) | 7.0 |
-| sign-off `lock` and `spec` | 0.0 |
+| whole `make test`, wall time | 58 |
+| layouts, netlists and the ring check | 1 |
+| pytest (588 tests) | 15 |
+| whole `signoff run`, wall time | 41 |
+| sign-off `drc` | 6.6 |
+| sign-off `lvs` | 4.6 |
+| sign-off `pex` | 5.1 |
+| sign-off `spec` (eight benches at nine corners, `startup` twice, `dc` over 40 samples) | 35.7 |
+| sign-off `faults` (two faults) | 4.7 |
+| sign-off `lock` | 0.0 |
 
-The resistance and capacitance checks inside pytest run `signoff extract` and ngspice. They took 11 s of the pytest time in a run on eight cores (`pytest --durations`). `make studies` runs outside CI and took 4.6 minutes on eight cores for the commit above.
+The resistance and capacitance checks and the bench check inside pytest run `signoff extract`, `signoff sim` and ngspice. The last clean clone measured, of commit "Study tables regenerated by make studies" (0ba0f7c), took 47 s for the whole `.ci/run` on two cores, before the conveyor's benches were added. `make studies` runs outside CI and took 4.6 minutes on eight cores for that commit.
