@@ -191,7 +191,7 @@ A factor of 2 in either magnitude fails its comparison. The real part of Vx/Ix, 
 
 ### Results on the schematic
 
-Until the layout of step 6 exists, sign-off holds every row on the schematic as its `ROW/schematic` item. Each `ROW` item fails with "ccii has no layout yet" and stays on the open list through its locked row. The table comes from `signoff run signoff/ladcc.toml -j 4` (signoff 1.6c) on the tree that adds the netlist and the benches to commit 710733e. The worst corner is the one nearest the limit.
+Until the layout of step 6 exists, sign-off holds every row on the schematic as its `ROW/schematic` item. Each `ROW` item fails with "ccii has no layout yet" and stays on the open list through its locked row. The table comes from `signoff run signoff/ladcc.toml --only spec -v -j 8` (signoff 1.6c) in the clean clone of commit "Open list: the locked rows that the schematic meets say so with their worst figures" (5576dca), after its `.ci/run`, which printed the same verdicts. The worst corner is the one nearest the limit.
 
 | Row | Limit | Worst | Corner | Nine corners | Status |
 |---|---|---|---|---|---|
