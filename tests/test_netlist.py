@@ -110,7 +110,7 @@ def test_width_just_below_the_device_minimum_fails(sizing):
     ("amp", "XLOADIN", 20.005),
 ])
 def test_length_just_outside_the_bins_fails(sizing, cell, name, l):
-    with pytest.raises(SizingError, match="model bins"):
+    with pytest.raises(SizingError, match="needs L of at least|model bins up to"):
         netlist.render(changed(sizing, cell, name, l=l))
 
 
@@ -132,12 +132,12 @@ def test_off_grid_size_fails(sizing):
 
 
 def test_resistor_width_outside_the_extracted_set_fails(sizing):
-    with pytest.raises(SizingError, match="comes in widths"):
+    with pytest.raises(SizingError, match="extracted only at widths"):
         netlist.render(changed(sizing, "bias_tr", "XR1", w=1.0))
 
 
 def test_small_mim_unit_fails(sizing):
-    with pytest.raises(SizingError, match="needs W and L of at least"):
+    with pytest.raises(SizingError, match="needs a length of at least 1.0"):
         netlist.render(changed(sizing, "amp", "XPOLE", l=0.5))
 
 

@@ -7,6 +7,9 @@ from pathlib import Path
 import jinja2
 
 from ladcc import tech
+from ladcc.primitives.mim_array import check_unit
+from ladcc.primitives.mos import check_device
+from ladcc.primitives.resistor import check_resistor
 
 HERE = Path(__file__).resolve().parent
 TEMPLATE = "ccii.spice.j2"
@@ -101,23 +104,19 @@ def check_entry(where, entry):
 
     if kind == "mos":
         _count(where, "fingers", entry["fingers"])
-        limits = tech.DEVICES[device]
-        if w < limits["min_w"] - 1e-9:
-            raise SizingError(f"{where}: {device} needs W of at least {limits['min_w']} um per finger, got {w}")
-        if not limits["min_l"] - 1e-9 <= l <= limits["max_l"] + 1e-9:
-            raise SizingError(f"{where}: {device} has model bins for L of {limits['min_l']} to "
-                              f"{limits['max_l']} um, got {l}")
-    elif kind == "resistor":
-        limits = tech.RESISTORS[device]
-        if not any(abs(w - width) < 1e-9 for width in limits["widths"]):
-            raise SizingError(f"{where}: {device} comes in widths of {', '.join(map(str, limits['widths']))} um, got {w}")
-        if l < limits["min_l"] - 1e-9:
-            raise SizingError(f"{where}: {device} needs a body length of at least {limits['min_l']} um, got {l}")
-    else:
+    elif kind == "mim":
         _count(where, "units", entry["units"])
-        least = tech.MIMCAPS[device]["min_w"]
-        if min(w, l) < least - 1e-9:
-            raise SizingError(f"{where}: {device} needs W and L of at least {least} um, got {w} by {l}")
+
+    # the same limits as the primitives that will draw the device
+    try:
+        if kind == "mos":
+            check_device(device, w, l)
+        elif kind == "resistor":
+            check_resistor(w, l, 1)
+        else:
+            check_unit(w, l)
+    except ValueError as error:
+        raise SizingError(f"{where}: {error}") from None
     return kind
 
 
