@@ -7,7 +7,7 @@ CONFIG = signoff/ladcc.toml
 RING_BARE = mim_array4
 RING_CHECK = $(PYTHON) -m ladcc.checks.rings $(RING_BARE:%=--bare %) build/gds/*.gds
 
-.PHONY: all venv layouts netlists rings signoff test studies studies-bias studies-amp studies-topology clean
+.PHONY: all venv layouts netlists rings signoff test studies studies-bias studies-amp studies-topology mc clean
 
 all: signoff
 
@@ -39,7 +39,7 @@ test: layouts netlists
 	$(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)
 
 # the generated tables themselves do not make the tree dirty, because each study rewrites them
-STUDY_COMMIT = $(shell git rev-parse --short=12 HEAD)$(shell git diff --quiet HEAD -- . ':(exclude)doc/studies/*_tables.rst' || echo -dirty)
+STUDY_COMMIT = $(shell git rev-parse --short=12 HEAD)$(shell git diff --quiet HEAD -- . ':(exclude)doc/studies/*_tables.rst' ':(exclude)doc/studies/mc_report.rst' || echo -dirty)
 
 # one corner per run, taken from the study deck's placeholders
 studies: studies-amp
@@ -273,6 +273,25 @@ topology-%: venv
 	cat $$out/flat_op.txt $$out/flat.txt $(if $(TOPO_DEVICE_$*),$$out/device.txt) $$out/emulated_*.txt > $$out/all.txt; \
 	cat $$(find $$out/flat_op $$out/flat -name figures.txt | sort) $$(find $$out -path '*/emulated_*' -name figures.txt | sort) >> $$out/all.txt
 	$(foreach table,$(TOPO_TABLES) $(TOPO_TABLES_$*),$(call topo_table,$(table)) && ) true
+
+# long Monte Carlo of offset_sigma at tt, outside CI, and a run of sign-off's 40 samples that its first
+# samples must match. signoff sim also exits 1 for a missed row, so its status is ignored and the report
+# fails instead when a sample folder is missing or lacks a figure.
+MC = build/mc
+MC_SAMPLES ?= 300
+MC_JOBS ?= 4
+MC_SIM = $(SIGNOFF) sim $(CONFIG) dc --corner tt --schematic --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(MC)/long
+MC_SHORT = $(SIGNOFF) sim $(CONFIG) dc --corner tt --schematic --samples 40 -j $(MC_JOBS) --out $(MC)/short
+
+mc: netlists
+	rm -rf $(MC)
+	mkdir -p $(MC)
+	$(MC_SIM) > $(MC)/long.txt 2>&1 || true
+	$(MC_SHORT) > $(MC)/short.txt 2>&1 || true
+	$(PYTHON) -m ladcc.studies.mc $(MC)/long/spec/dc --samples $(MC_SAMPLES) --limits signoff/ladcc.limits.toml \
+		--command "$(MC_SIM)" --commit $(STUDY_COMMIT) --reference $(MC)/short/spec/dc 40 "$(MC_SHORT)" \
+		> $(MC)/report.rst || { cat $(MC)/long.txt $(MC)/short.txt; exit 1; }
+	cp $(MC)/report.rst doc/studies/mc_report.rst
 
 clean:
 	rm -rf build

@@ -95,6 +95,15 @@ def res_xhigh70(layout):
     return ringed(layout, "res_xhigh70", block, "ptap", "VSS", ["A", "B"], clearance=clearance)
 
 
+RES_LOAD1K = {"w": 5.73, "l": 2.75, "segments": 1}
+
+
+def res_load1k(layout):
+    block = resistor(layout, "res_load1k_array", **RES_LOAD1K, ends=("A", "B"), dummy="VSS")
+    clearance = tech.rule_nm("psdm.1") + tech.rule_nm("psd.5a")
+    return ringed(layout, "res_load1k", block, "ptap", "VSS", ["A", "B"], clearance=clearance)
+
+
 MIM_ARRAY4 = {"w": 1.0, "l": 1.0, "weights": (1, 1, 2, 4, 8)}
 
 
@@ -126,6 +135,7 @@ CELLS = {
     "pair_p50": pair_p50,
     "pair_n2d": pair_n2d,
     "res_xhigh70": res_xhigh70,
+    "res_load1k": res_load1k,
     "mim_array4": mim_array4,
 }
 

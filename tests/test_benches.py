@@ -120,7 +120,127 @@ def test_benches_agree_at_tt(capsys):
     assert netlist.main([str(ROOT / "build" / "netlist" / "ccii.spice")]) == 0
     assert benches.main([]) == 0
     out = capsys.readouterr().out
-    assert out.count("benches: pass") == 6
+    assert out.count("benches: pass") == 8
+
+
+# noise and step figures of the held-drain netlist at tt
+DEVICES = {
+    "xpin_ms": 1.6642, "xpout_ms": 1.8386, "xnin_ms": 2.2693, "xnout_ms": 2.416, "xnloadp_ms": 0.80838,
+    "xploadn_ms": 0.50262, "xnfeed_ms": 0.26995, "xpdiode_ms": 0.15892,
+}
+NOISE = dict(DEVICES, in_pa=16.845, rise_first_ns=1.2462, cz_ff=102.87)
+LOAD = (1001.6, 0.5e-12)
+
+
+def noise_and_step_failures(figures):
+    names = ["in_pa", "rise"]
+    return [name for name, comparison in zip(names, benches.compare_noise_and_step(figures, 27, *LOAD))
+            if not comparison.passed]
+
+
+def test_noise_sum_by_hand():
+    # 4kT gm at 300.15 K for the six direct devices, the pb line's two at the gain of 0.50262/0.15892
+    direct = 1.6642 + 1.8386 + 2.2693 + 2.416 + 0.80838 + 0.50262
+    line = (0.26995 + 0.15892) * (0.50262 / 0.15892) ** 2
+    hand = math.sqrt(4 * 1.380649e-23 * 300.15 * (direct + line) * 1e-3) * 1e12
+    assert benches.noise_sum(NOISE, 27) == pytest.approx(hand, rel=1e-12)
+    assert hand == pytest.approx(15.12, abs=0.01)
+
+
+def test_rise_by_hand():
+    rise = benches.compare_noise_and_step(NOISE, 27, *LOAD)[1]
+    assert rise.reference == pytest.approx(2.2 * 1001.6 * 602.87e-15 * 1e9, rel=1e-12)
+
+
+def test_noise_and_step_agree_at_tt():
+    assert noise_and_step_failures(NOISE) == []
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_noise_off_by_a_factor_of_two_fails(scale):
+    assert noise_and_step_failures(dict(NOISE, in_pa=NOISE["in_pa"] * scale)) == ["in_pa"]
+
+
+def test_noise_at_z_that_is_not_referred_to_x_fails():
+    # onoise in V/rtHz at 1 kOhm, read as pA/rtHz, is 1000 times too large
+    assert noise_and_step_failures(dict(NOISE, in_pa=NOISE["in_pa"] * 1000)) == ["in_pa"]
+
+
+@pytest.mark.parametrize("factor, passes", [(1.499, True), (1.501, False), (1 / 1.499, True), (1 / 1.501, False)])
+def test_noise_factor_just_inside_and_past(factor, passes):
+    hand = benches.noise_sum(NOISE, 27)
+    assert ("in_pa" not in noise_and_step_failures(dict(NOISE, in_pa=hand * factor))) == passes
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("step, passes", [(0.299, True), (0.301, False)])
+def test_rise_share_just_inside_and_past(sign, step, passes):
+    hand = benches.compare_noise_and_step(NOISE, 27, *LOAD)[1].reference
+    assert ("rise" not in noise_and_step_failures(dict(NOISE, rise_first_ns=hand * (1 + sign * step)))) == passes
+
+
+def test_step_without_its_load_capacitor_fails():
+    # the same load without 0.5 pF rises in about 2.2 x 1 kOhm x 103 fF
+    assert noise_and_step_failures(dict(NOISE, rise_first_ns=2.2 * 1001.6 * 102.87e-15 * 1e9)) == ["rise"]
+
+
+def test_step_read_on_the_other_edge_fails():
+    # the edge out of x at tt rises in 2.25 ns, because the top mirror's gate slews
+    assert noise_and_step_failures(dict(NOISE, rise_first_ns=2.2498)) == ["rise"]
+
+
+def test_device_without_transconductance_fails():
+    with pytest.raises(CheckError, match="transconductance"):
+        benches.noise_sum(dict(NOISE, xnout_ms=0.0), 27)
+    with pytest.raises(CheckError, match="xpdiode"):
+        benches.noise_sum(dict(NOISE, xpdiode_ms=0.0), 27)
+
+
+def test_step_load_is_read_from_the_bench():
+    segments, capacitance = benches.step_load()
+    assert segments == [(5.73, 2.75)]
+    assert capacitance == pytest.approx(0.5e-12)
+
+
+@pytest.mark.parametrize("change", [
+    ("cload z middle 0.5p\n", ""),
+    ("xload z middle 0 res_load1k\n", ""),
+    ("cload z middle 0.5p\n", "cload z middle 0.5p\ncload z middle 0.5p\n"),
+    ("xload z middle 0 res_load1k", "xload z 0 res_load1k"),
+])
+def test_step_bench_without_one_load_fails(tmp_path, change):
+    text = (ROOT / benches.STEP_DECK).read_text()
+    assert change[0] in text
+    path = tmp_path / "step.spice"
+    path.write_text(text.replace(*change))
+    with pytest.raises(CheckError, match="must hold"):
+        benches.step_load(path)
+
+
+def test_missing_step_bench_fails(tmp_path):
+    with pytest.raises(CheckError, match="no step bench"):
+        benches.step_load(tmp_path / "none.spice")
+
+
+def test_load_cell_without_its_schematic_fails(tmp_path):
+    path = tmp_path / "step.spice"
+    path.write_text((ROOT / benches.STEP_DECK).read_text().replace("res_load1k", "nocell"))
+    with pytest.raises(CheckError, match="nocell"):
+        benches.step_load(path)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(CheckError, match="0 corners nocorner"):
+        benches.corner_of("nocorner")
+
+
+STEPPED = "step tt step_ma=0.25: rise_ns=2.25, settle_ns=5.7005, overshoot_pct=10.804, rise_first_ns=1.2462, edges=4\n"
+
+
+def test_step_figures_are_read_at_their_point():
+    assert benches.collect(STEPPED, "tt", ["step"], "case", benches.STEP_AT) == {"rise_first_ns": 1.2462}
+    with pytest.raises(CheckError, match="0 runs of step at tt"):
+        benches.collect(STEPPED.replace("0.25", "0.5"), "tt", ["step"], "case", benches.STEP_AT)
 
 
 def signoff_benches():
@@ -130,7 +250,7 @@ def signoff_benches():
 
 def test_every_row_bench_is_listed():
     names = {bench["name"] for bench in signoff_benches()}
-    assert {"dc", "current", "ports", "voltage", "tia", "swing", "loop", "startup"} <= names
+    assert {"dc", "current", "ports", "voltage", "tia", "swing", "loop", "startup", "noise", "step"} <= names
 
 
 @pytest.mark.parametrize("bench", signoff_benches(), ids=lambda bench: bench["name"])

@@ -10,7 +10,7 @@ from ladcc.primitives import shapes
 
 ROOT = Path(__file__).resolve().parent.parent
 RINGS = {"mirror_n12": "ptap", "mirror_p21": "nwell", "mirror_ncas": "ptap", "native_follower": "ptap", "pfet_own_well": "nwell",
-         "pair_p50": "nwell", "pair_n2d": "ptap", "res_xhigh70": "ptap", "mim_array4": "ptap"}
+         "pair_p50": "nwell", "pair_n2d": "ptap", "res_xhigh70": "ptap", "res_load1k": "ptap", "mim_array4": "ptap"}
 
 
 def ports(name):

@@ -18,6 +18,14 @@ def test_extracted_resistance_matches_the_hand_calculation():
     assert 65e3 < measured < 75e3
 
 
+def test_step_load_extracts_to_its_hand_value():
+    cells.build("res_load1k", resistance.ROOT / "build" / "gds")
+    measured = resistance.measure(resistance.extract("res_load1k"), cell="res_load1k")
+    expected = resistance.hand_resistance(**cells.RES_LOAD1K)
+    assert abs(resistance.compare(measured, expected)) < resistance.TOLERANCE
+    assert expected == pytest.approx(1001.6, abs=0.1)
+
+
 def test_hand_calculation_of_one_segment():
     # 2 x 188.2 / (0.634 + 1.41) + 2000 x 5.5208 / 0.634 at tt
     assert resistance.hand_resistance(0.69, 5.58, 1) == pytest.approx(17599.92, abs=0.01)

@@ -1,0 +1,2 @@
+* case of a signoff sample deck
+.option seed=2

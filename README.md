@@ -12,7 +12,8 @@ Every layout and netlist is generated from source, and the machine's `signoff` c
 | `make test` | builds, runs pytest on `tests/`, then runs the whole sign-off. `.ci/run` calls this |
 | `make netlists` | renders the conveyor netlist `build/netlist/ccii.spice` and the swing parameters `build/netlist/swing.spice` |
 | `python -m ladcc.ccii.netlist OUT [--sizing FILE]` | renders the conveyor netlist from `ladcc/ccii/sizing.json` or another sizing file |
-| `python -m ladcc.checks.benches [--corner NAME]` | compares `rx_ohm` and `pm_deg` of the sign-off benches with a hand value and a loop probe (tt by default) |
+| `python -m ladcc.checks.benches [--corner NAME]` | compares `rx_ohm`, `pm_deg`, `in_pa` and the step's rise time of the sign-off benches with hand values and a loop probe (tt by default) |
+| `make mc` | runs the offset Monte Carlo over 300 samples outside CI and rewrites `doc/studies/mc_report.rst` |
 | `signoff sim signoff/ladcc.toml BENCH --corner tt --schematic` | runs one conveyor bench and prints everything it prints, while designing |
 
 Both create the virtual environment `.venv` from `requirements.txt` on first use. `.ci/run` installs the Debian packages it needs (`make`, `patch`, `rsync`) when they are missing, prints the open list and then runs `make test`.
@@ -73,6 +74,7 @@ The test cells are built by `python -m ladcc.cells build/gds` and signed off as 
 | `pair_p50` | pfet_01v8_lvt pair in `ABBAABBA` order, W = 6.25 um and L = 1 um per finger, 50 um2 of gate per device, in an n-well ring on VDD | GA, GB, DA, DB, S, VDD |
 | `pair_n2d` | nfet_01v8_lvt pair in `ABBA` over `BAAB` order, W = 5 um and L = 0.5 um per finger, 20 um2 of gate per device, in a p-tap ring | GA, GB, DA, DB, S, VSS |
 | `res_xhigh70` | four res_xhigh_po segments of 0.69 by 5.58 um in series, about 70 kOhm at tt, with a dummy bar at each side, in a p-tap ring | A, B, VSS |
+| `res_load1k` | one res_xhigh_po segment of 5.73 by 2.75 um, about 1 kOhm at tt, with a dummy bar at each side, in a p-tap ring. It is the load of the `step` bench | A, B, VSS |
 | `mim_array4` | cap_mim_m3_1 units of 1 by 1 um weighted 1, 1, 2, 4 and 8 in a 4 by 4 core, surrounded by 20 dummy units on VSS, in a p-tap ring | TOP, B0, B1, B2, B3, B4, VSS |
 
 Sign-off does not compare resistor bodies, so `python -m ladcc.checks.resistance` checks the value of `res_xhigh70`. It runs `signoff extract`, simulates the extracted netlist in ngspice at tt and 27 C with 0.1 V between A and B (B and VSS grounded), and compares A-B resistance with a hand calculation from the kit's model equations for the drawn segments. The two must agree within 5 %. The hand calculation evaluates the expressions of `sky130_fd_pr__res_xhigh_po` in the kit's model files, at the model's nominal temperature and without the voltage coefficient.
@@ -171,12 +173,27 @@ Each bench in `benches/` is a plain ngspice deck that instantiates the conveyor 
 | `swing` | DC sweep of Ix from -0.5 to 0.5 mA, then an operating point and an AC run at each point | `gain_min`, `gain_max`, `rx_ohm`, and at each point `ss_*` (\|Iz/Ix\| at 100 kHz), `rx_*` and `dvx_*_mv` (change of Vx - Vy from Ix = 0) |
 | `loop` | AC at Y, X open | `pm_deg`, `ugf_mhz`, `crossings`, and T at 1 MHz (`t_1meg`, `t_1meg_deg`) |
 | `startup` | VDD ramped from 0 V in `{ramp_us}` and held for 10 us | `idd_ratio` |
+| `thd` | 4 MHz sine of 0.25 mA into X, transient of six periods | `thd_db`, `h2_db` and `h3_db` (each harmonic over the fundamental), `out_vpp` |
+| `noise` | `.noise` at 1 MHz from a current source at X to V(z), with a noiseless 1 kOhm load | `in_pa`, the input-referred current noise at X |
+| `step` | steps of `{step_ma}` (0.25 and 0.5 mA) into X, back to zero, out of X and back, each held 60 ns, with `res_load1k` and 0.5 pF at Z | `rise_ns` (10 to 90 %), `settle_ns` (to 1 %) and `overshoot_pct`, each the worst of the four edges, and `rise_first_ns` of the first edge |
 
 The loop gain is T = H/(1 - H) for H = Vx/Vy. The deck writes \|T\| and its unwrapped phase, and `python -m ladcc.studies.loop` runs as the bench's post script and keeps the least margin over every unity crossing. Sign-off runs the `dc` bench over 40 mismatch samples at tt for `offset_sigma`, as well as at the nine corners for `supply_current`. The `voltage` bench has no row in the specification, so `signoff/ladcc.toml` gives it two stretch rows without a limit (`voltage_gain` and `voltage_bandwidth`), which make sign-off run it and print its figures.
 
+The load of the `noise` bench is written with `noisy=0`, so `in_pa` is the conveyor's own noise. The load's 4.07 pA/rtHz at 27 C would add to it in power. At 1 MHz the channel noise of the two mirrors and of the sources held in their inputs is most of the total, and flicker noise is under 5 % of the power at tt.
+
+The `step` deck writes the drive current and V(z), and `python -m ladcc.studies.step` runs as its post script. It finds every step of the drive, normalises V(z) from its level before the step to its level at the end of the hold, and reports the rise between 10 and 90 %, the time after the step at which V(z) last leaves a band of 1 %, and the overshoot. The hold is 60 ns because the offset loop, with its unity-gain frequency near 6 MHz, sets Vx back slowly after a large step. The script exits with 1 when V(z) is still more than 0.25 % off its final level in the last tenth of a hold, as well as on a missing or garbled file. The step bench has no row in the specification either, so three stretch rows without a limit (`step_rise`, `step_settle` and `step_overshoot`) make sign-off run it at both step sizes.
+
+The `thd` deck writes V(z) linearized at 0.1 ns, and `python -m ladcc.studies.thd` runs as the bench's post script. It keeps the last four periods, after two periods of settling, and finds the fundamental and harmonics 2 to 10 by a DFT over exactly that window, so the DC level at Z does not count. `thd_db` is the root-sum-square of the harmonics over the fundamental. The script exits with 1, which voids the run, when the file is missing or garbled, the time step is not uniform, the record is shorter than the window or the fundamental is zero. In plain ngspice, `tests/cases/thd_known.spice` sums a 4 MHz sine and 2nd, 3rd and 5th harmonics of known size, and pytest requires the script to read its -41.14 dB within 1 dB. The 2nd harmonic alone (-46.0 dB) or 10 log10 of the amplitude ratio (-20.6 dB) would miss by more than that.
+
 ### Bench checks
 
-`python -m ladcc.checks.benches` checks the sense and scale of `rx_ohm` and `pm_deg`. It runs the `ports` and `loop` benches with `signoff sim --schematic` at one corner, and two decks of its own in `ladcc/checks/decks/`. The first reads the X-stage followers at the operating point of the `ports` bench, and the second breaks the loop at node A of `ccii_core` with Middlebrook's voltage and current injections. The hand value of Vx/Ix is R0/(1 + T), with T at 1 MHz from the `loop` bench and R0 = 1/(gm_n + gmb_n + gds_n + gm_p + gds_p), which is the whole conductance at X. The plan's 1/(gm_n + gm_p) leaves out the native follower's body and both output conductances and reads 16 % high at tt (342 against 295 Ohm).
+`python -m ladcc.checks.benches` checks the sense and scale of four figures that no other check computes: `rx_ohm`, `pm_deg`, `in_pa` and the rise time of the `step` bench. It runs the `ports`, `loop`, `noise` and `step` benches with `signoff sim --schematic` at one corner, and four decks of its own in `ladcc/checks/decks/`. The first reads the X-stage followers at the operating point of the `ports` bench, and the second breaks the loop at node A of `ccii_core` with Middlebrook's voltage and current injections. The third reads the capacitance at Z with the step bench's load cell, and the fourth reads gm of the devices whose noise reaches Z.
+
+The hand value of Vx/Ix is R0/(1 + T), with T at 1 MHz from the `loop` bench and R0 = 1/(gm_n + gmb_n + gds_n + gm_p + gds_p), which is the whole conductance at X. The plan's 1/(gm_n + gm_p) leaves out the native follower's body and both output conductances and reads 16 % high at tt (342 against 295 Ohm).
+
+The hand noise is the root-sum-square of 4kT gamma gm over the four mirror devices, the two sources held in the mirror inputs (`XNLOADP` and `XPLOADN`), and the feed and diode of the pb line (`XNFEED` and `XPDIODE`), which reach Z through the gain gm(`XPLOADN`)/gm(`XPDIODE`), 3.16 at tt. The followers' noise moves both halves of the X stage alike when X is driven by a current source, so it cancels at Z, and so does that of the nb line, which feeds both mirror inputs. Gamma is 1. The long-channel value of 2/3 gives 12.2 pA/rtHz at tt, 0.72 of the bench, because the kit's noise model gives the NMOS mirrors at L = 0.7 um about 1.5 times that value. With gamma of 1, a bench figure twice or half its true value falls outside the limit of a factor of 1.5.
+
+The hand rise time is 2.2 R C, with R of `res_load1k` from the kit's model equations at the corner, and C the 0.5 pF of the bench plus the capacitance at Z of the conveyor and the load cell, read from Im(Y)/omega at 10 MHz. The edge compared is the first one, into X from rest, where the bottom mirror carries the step. The edge out of X rises in 2.25 ns at tt and falls outside the 30 %, as does the step without its 0.5 pF.
 
 | Comparison | Limit | tt |
 |---|---|---|
@@ -186,6 +203,8 @@ The loop gain is T = H/(1 - H) for H = Vx/Vy. The deck writes \|T\| and its unwr
 | phase of T at 1 MHz against the probe | 5 deg | -87.6 against -87.7 deg |
 | `pm_deg` against the probe | 3 deg | 68.28 against 68.36 deg |
 | `ugf_mhz` against the probe | 10 % | 5.77 against 5.84 MHz |
+| `in_pa` against the channel noise sum | a factor of 1.5 | 16.84 against 15.12 pA/rtHz |
+| `rise_first_ns` against 2.2 R C at Z | 30 % | 1.246 against 1.328 ns (1001.6 Ohm, 0.5 pF and 102.9 fF) |
 
 A factor of 2 in either magnitude fails its comparison. The real part of Vx/Ix, about a fifth of the magnitude at tt, fails the first two. A current taken out of X turns `rx_deg` by 180 degrees, and a loop of the wrong sign turns the phase of T and `pm_deg`. The check exits with 1 on a mismatch and with 2 when a run fails or a figure is missing. pytest runs it at tt.
 
@@ -230,6 +249,10 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 `make studies` also runs `make studies-amp`, the error amplifier study of build step 4a (`doc/studies/amp.rst`). It simulates the benches in `doc/studies/amp/` with `signoff sim` at the nine corners and 40 mismatch samples, on four cores in about half a minute, and rewrites the generated tables in `doc/studies/amp_tables.rst`. A failed run or a figure that is not a number stops it before the tables are replaced.
 
 `make studies` finally runs `make studies-topology`, the conveyor topology study of build step 4b (`doc/studies/topology.rst`). It runs the benches of `doc/studies/topology/topology.toml` for every candidate file `doc/studies/topology/ccii_NAME.spice`, at the nine corners with the kit's resistor model and with the emulated coefficient, and rewrites `doc/studies/topology_tables.rst`. A missed row is reported in the tables and does not stop the target, while a run that gives no figures does. It takes about a minute per candidate on four cores.
+
+## Monte Carlo of the offset
+
+`make mc` runs the `dc` bench at tt over far more mismatch samples than the 40 of `offset_sigma`, outside CI. It calls `signoff sim` with `MC_SAMPLES` samples on `MC_JOBS` cores (300 and 4 unless set), and `python -m ladcc.studies.mc` then reads `offset_mv` and `idd_ma` from every sample's `run.log` and writes `doc/studies/mc_report.rst`. The exit status of `signoff sim` is ignored because a missed row also gives 1. The target fails instead when a sample folder is missing, or when its log reports an ngspice error or does not hold each figure exactly once as a number. The 300 samples took 43 s with `MC_JOBS=2`.
 
 ## Open items
 
