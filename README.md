@@ -210,7 +210,7 @@ A factor of 2 in either magnitude fails its comparison. The real part of Vx/Ix, 
 
 ### Results on the schematic
 
-Until the layout of step 6 exists, sign-off holds every row on the schematic as its `ROW/schematic` item. Each `ROW` item fails with "ccii has no layout yet" and stays on the open list through its locked row. The table comes from `signoff run signoff/ladcc.toml --only spec -v -j 8` (signoff 1.6c) in the clean clone of commit "Open list: the locked rows that the schematic meets say so with their worst figures" (5576dca), after its `.ci/run`, which printed the same verdicts. The worst corner is the one nearest the limit.
+Until the layout of step 6 exists, sign-off holds every row on the schematic as its `ROW/schematic` item. Each `ROW` item fails with "ccii has no layout yet" and stays on the open list through its locked row. The table comes from `build/signoff/ladcc/spec/table.md` of `.ci/run` (signoff 1.6c) in a clean clone of commit "Offset Monte Carlo report from make mc over 300 samples" (b712c61). The worst corner is the one nearest the limit, and for a row without a limit the greatest value.
 
 | Row | Limit | Worst | Corner | Nine corners | Status |
 |---|---|---|---|---|---|
@@ -226,10 +226,45 @@ Until the layout of step 6 exists, sign-off holds every row on the schematic as 
 | `current_peaking` | at most 1 dB | 0.016 dB | `fs_cold` | 0.006 to 0.016 dB | met |
 | `phase_margin` | at least 55 deg | 65.8 deg | `ff_hot` | 65.8 to 71.7 deg | met |
 | `startup` | 0.95 to 1.05 | 1.006 | `ff_cold`, 0.1 us ramp | 0.995 to 1.006 (both ramps) | met |
+| `thd` (stretch) | at most -40 dB | -37.7 dB | `sf_cold` | -46.8 to -37.7 dB | missed at `ss_cold`, `sf_cold` and `sf_hot` |
+| `x_noise` (stretch) | at most 10 pA/rtHz | 18.5 pA/rtHz | `ff_hot` | 15.0 to 18.5 pA/rtHz | missed |
+| `area` (stretch) | at most 10000 um2 | | | | not measured, no layout |
 | `voltage_gain` | none | | | 0.974 to 0.978 | printed |
 | `voltage_bandwidth` | none | | | 4.29 to 10.34 MHz | printed |
+| `step_rise`, 0.25 mA | none | 3.27 ns | `ss_hot` | 1.52 to 3.27 ns | printed |
+| `step_rise`, 0.5 mA | none | 5.57 ns | `ss_hot` | 3.11 to 5.57 ns | printed |
+| `step_settle`, 0.25 mA | none | 8.84 ns | `fs_hot` | 3.78 to 8.84 ns | printed |
+| `step_settle`, 0.5 mA | none | 12.94 ns | `ss_hot` | 6.33 to 12.94 ns | printed |
+| `step_overshoot`, 0.25 mA | none | 16.6 % | `sf_hot` | 0.02 to 16.6 % | printed |
+| `step_overshoot`, 0.5 mA | none | 13.8 % | `ff_cold` | 7.1 to 13.8 % | printed |
 
-The stretch rows `thd`, `x_noise` and `area` are not measured yet. The least chord gain is short of its row through the top mirror's over-copy at rest, as the topology study found, and `ladcc:spec:swing_gain_min/schematic` holds it open. The output resistance at Z is 9.6 kOhm (`ff_cold`) to 16.5 kOhm (`ss_hot`) in the `ports` bench, against the 40 kOhm that the sizing of step 5 must reach (review finding R5-1).
+In `signoff run` the `step` bench loads Z with the extracted `res_load1k`, 1020.8 Ohm at tt with its wiring against 1001.6 Ohm for the schematic, so its figures differ from those of `signoff sim --schematic` by about 1 %.
+
+The figures that no row holds are below, from `signoff sim signoff/ladcc.toml` with all eleven benches, `--schematic -j 6`, at commit b712c61. The offset is that of the nominal devices, without mismatch.
+
+| Bench | Figure | Nine corners | Worst corner |
+|---|---|---|---|
+| `dc` | `offset_mv`, without mismatch | -3.80 to 4.03 mV | `ff_hot` |
+| `current` | `phase_deg` at 100 kHz | -0.038 to -0.020 deg | `fs_hot` |
+| `ports` | `rx_deg` | 77.7 to 80.3 deg | |
+| `ports` | `ry_kohm` | 4945 to 5361 kOhm | `ss_cold` |
+| `ports` | `rz_kohm` | 9.6 to 16.5 kOhm | `ff_cold` |
+| `tia` | `zt_kohm` at 100 kHz | 0.974 to 1.034 kOhm | |
+| `loop` | `ugf_mhz` | 4.13 to 8.41 MHz | `ss_hot` |
+| `loop` | `crossings` | 1 at every corner | |
+| `swing` | \|Iz/Ix\| at 100 kHz at -0.5 / -0.25 mA | 0.554 to 0.722 / 0.891 to 1.004 | `fs_hot` / `sf_cold` |
+| `swing` | \|Iz/Ix\| at 100 kHz at 0.25 / 0.5 mA | 0.954 to 0.998 / 0.772 to 0.826 | `ss_cold` / `ss_hot` |
+| `swing` | change of Vx - Vy at -0.5 / 0.5 mA | -2.43 to -1.40 / 1.95 to 4.88 mV | `sf_hot` |
+| `thd` | `h2_db` / `h3_db` | -50.0 to -38.4 / -50.7 to -45.5 dB | `sf_cold` / `ss_hot` |
+| `thd` | `out_vpp` | 0.482 to 0.513 V | |
+| `noise` | `in_pa` | 15.0 to 18.5 pA/rtHz | `ff_hot` |
+| `step` | `rise_first_ns`, 0.25 / 0.5 mA | 1.13 to 1.89 / 1.14 to 2.14 ns | `fs_hot` / `ss_hot` |
+
+The least chord gain is short of its row through the top mirror's over-copy at rest, as the topology study found, and `ladcc:spec:swing_gain_min/schematic` holds it open. The output resistance at Z is 9.6 kOhm (`ff_cold`) to 16.5 kOhm (`ss_hot`), against the 40 kOhm that the sizing of step 5 must reach (review finding R5-1). The nominal offset of up to 4.0 mV at the corners adds to the mismatch sigma of 1.66 mV, and the row holds only the sigma.
+
+The distortion is mostly the 2nd harmonic, and it is worst at -40 C with the slow NMOS, as review finding R5-5 found. The noise comes from the two mirrors and the two sources held in their inputs, and at tt the pb line's feed device adds about a fifth of the power through its gain of 3.16 into `XPLOADN`. Lower gm in the mirrors and the held-input sources, or source degeneration, is what the sizing of step 5 can use.
+
+The step out of X, where the top mirror takes the step, is the slow edge. At tt its rise is 2.25 ns against 1.25 ns into X, and it overshoots by 10.8 % against at most 0.11 % on the other three edges. At `sf_hot` X falls by about 0.36 V for 2 ns after a step of 0.25 mA out of X, and `nd`, the drain of the top mirror's input, falls from 1.12 to 0.47 V while the mirror's gate `gp` follows slowly. The rise back then overshoots. Only tt (every edge) and `sf_hot` (the edge out of X) were looked at in this detail. No row holds the step response.
 
 ## Faults
 
@@ -262,17 +297,17 @@ For commit 17624e3 the 300 samples gave an offset sigma of 1.625 mV and a worst 
 
 ## CI time
 
-CI must finish within 60 minutes on a 2-core machine, and the target is 45. The figures below come from one run of `.ci/run` on a clean clone of commit "Open list: the locked rows that the schematic meets say so with their worst figures" (5576dca), pinned to two cores with `taskset -c 0,1`, with `SIGNOFF_FLAGS="-j 2"` and an empty HOME. The sign-off steps are the seconds that `report.json` gives for each check.
+CI must finish within 60 minutes on a 2-core machine, and the target is 45. The figures below come from one run of `.ci/run` on a clean clone of commit "Offset Monte Carlo report from make mc over 300 samples" (b712c61), pinned to two cores with `taskset -c 0,1`, with `SIGNOFF_FLAGS="-j 2"` and an empty HOME. The sign-off steps are the seconds that `report.json` gives for each check.
 
 | Step | Seconds |
 |---|---|
-| whole `.ci/run`, wall time | 69 |
-| pytest (588 tests) | 17 |
+| whole `.ci/run`, wall time | 133 |
+| pytest (698 tests) | 27 |
 | sign-off `drc` | 6.9 |
-| sign-off `lvs` | 5.0 |
-| sign-off `pex` | 5.5 |
-| sign-off `spec` (eight benches at nine corners, `startup` twice, `dc` over 40 samples) | 35.6 |
-| sign-off `faults` (two faults) | 5.2 |
+| sign-off `lvs` | 4.8 |
+| sign-off `pex` | 5.6 |
+| sign-off `spec` (eleven benches at nine corners, `startup` and `step` twice, `dc` over 40 samples) | 89.3 |
+| sign-off `faults` (two faults) | 5.4 |
 | sign-off `lock` | 0.0 |
 
-The resistance and capacitance checks and the bench check inside pytest run `signoff extract`, `signoff sim` and ngspice. `make studies` runs outside CI and took 4.6 minutes on eight cores for commit "Study tables regenerated by make studies" (0ba0f7c).
+The resistance and capacitance checks and the bench check inside pytest run `signoff extract`, `signoff sim` and ngspice. `make studies` runs outside CI and took 4.6 minutes on eight cores for commit "Study tables regenerated by make studies" (0ba0f7c). `make mc` took 17 s on six cores for commit 17624e3.
