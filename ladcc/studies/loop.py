@@ -1,7 +1,8 @@
 import argparse
 import math
 import sys
-from pathlib import Path
+
+from ladcc.studies import wrdata
 
 COLUMNS = ["frequency", "magnitude", "phase"]
 
@@ -12,27 +13,10 @@ class LoopError(RuntimeError):
 
 def read(path):
     """(frequency, |T|, unwrapped phase in degrees) rows of a file that ngspice's wrdata wrote."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"no file {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != COLUMNS:
-        raise LoopError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    rows = []
-    for words in lines[1:]:
-        try:
-            row = tuple(float(word) for word in words)
-        except ValueError:
-            raise LoopError(f"{path}: cannot read {' '.join(words)!r}") from None
-        if len(row) != 3 or not all(math.isfinite(value) for value in row):
-            raise LoopError(f"{path}: cannot read {' '.join(words)!r}")
+    rows = wrdata.read(path, COLUMNS, LoopError)
+    for row in rows:
         if row[0] <= 0 or row[1] <= 0:
-            raise LoopError(f"{path}: frequency and magnitude must be positive in {' '.join(words)!r}")
-        if rows and row[0] <= rows[-1][0]:
-            raise LoopError(f"{path}: frequency does not rise at {row[0]:g}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise LoopError(f"{path} holds fewer than two points")
+            raise LoopError(f"{path}: frequency and magnitude must be positive in {' '.join(f'{value:g}' for value in row)!r}")
     return rows
 
 

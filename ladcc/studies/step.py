@@ -1,8 +1,8 @@
 import argparse
-import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
+
+from ladcc.studies import wrdata
 
 COLUMNS = ["time", "input", "output"]
 LOW = 0.1
@@ -31,26 +31,7 @@ class Edge:
 
 def read(path):
     """(time, input, output) rows of a file that ngspice's wrdata wrote."""
-    path = Path(path)
-    if not path.is_file():
-        raise StepError(f"no file {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != COLUMNS:
-        raise StepError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    rows = []
-    for words in lines[1:]:
-        try:
-            row = tuple(float(word) for word in words)
-        except ValueError:
-            raise StepError(f"{path}: cannot read {' '.join(words)!r}") from None
-        if len(row) != 3 or not all(math.isfinite(value) for value in row):
-            raise StepError(f"{path}: cannot read {' '.join(words)!r}")
-        if rows and row[0] <= rows[-1][0]:
-            raise StepError(f"{path}: time does not rise at {row[0]:g}")
-        rows.append(row)
-    if len(rows) < 3:
-        raise StepError(f"{path} holds fewer than three points")
-    return rows
+    return wrdata.read(path, COLUMNS, StepError, least=3)
 
 
 def crossing(rows, column, level, first, last, upward):

@@ -1,7 +1,8 @@
 import argparse
 import math
 import sys
-from pathlib import Path
+
+from ladcc.studies import wrdata
 
 COLUMNS = ["time", "output"]
 STEP_TOLERANCE = 1e-3
@@ -16,26 +17,7 @@ class ThdError(RuntimeError):
 
 def read(path):
     """(time, value) rows of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise ThdError(f"no file {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != COLUMNS:
-        raise ThdError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    rows = []
-    for words in lines[1:]:
-        try:
-            row = tuple(float(word) for word in words)
-        except ValueError:
-            raise ThdError(f"{path}: cannot read {' '.join(words)!r}") from None
-        if len(row) != 2 or not all(math.isfinite(value) for value in row):
-            raise ThdError(f"{path}: cannot read {' '.join(words)!r}")
-        if rows and row[0] <= rows[-1][0]:
-            raise ThdError(f"{path}: time does not rise at {row[0]:g}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise ThdError(f"{path} holds fewer than two points")
-    return rows
+    return wrdata.read(path, COLUMNS, ThdError)
 
 
 def window(rows, frequency, periods):
