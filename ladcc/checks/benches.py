@@ -26,7 +26,7 @@ LIMITS = "signoff/ladcc.limits.toml"
 STEP_DECK = "benches/step.spice"
 
 BOLTZMANN = 1.380649e-23
-# the kit's noise model gives these devices 1.4 to 1.6 (nmos) and 0.7 to 0.9 (pmos) at tt, against 2/3 in long channel
+# the kit's noise model gives these devices 1.2 to 1.6 (nmos) and 0.7 to 0.9 (pmos) at tt, against 2/3 in long channel
 GAMMA = 1.0
 
 # figures that each run must print, by bench

@@ -191,7 +191,7 @@ The `thd` deck writes V(z) linearized at 0.1 ns, and `python -m ladcc.studies.th
 
 The hand value of Vx/Ix is R0/(1 + T), with T at 1 MHz from the `loop` bench and R0 = 1/(gm_n + gmb_n + gds_n + gm_p + gds_p), which is the whole conductance at X. The plan's 1/(gm_n + gm_p) leaves out the native follower's body and both output conductances and reads 16 % high at tt (342 against 295 Ohm).
 
-The hand noise is the root-sum-square of 4kT gamma gm over the four mirror devices, the two sources held in the mirror inputs (`XNLOADP` and `XPLOADN`), and the feed and diode of the pb line (`XNFEED` and `XPDIODE`), which reach Z through the gain gm(`XPLOADN`)/gm(`XPDIODE`), 3.16 at tt. The followers' noise moves both halves of the X stage alike when X is driven by a current source, so it cancels at Z, and so does that of the nb line, which feeds both mirror inputs. Gamma is 1. The long-channel value of 2/3 gives 12.2 pA/rtHz at tt, 0.72 of the bench, because the kit's noise model gives these devices an effective gamma of 1.4 to 1.6 for NMOS and 0.7 to 0.9 for PMOS at tt (each device's channel noise in the `.noise` run over 4kT gm). Gamma of 1 was chosen after that comparison. With it, a bench figure twice or half its true value falls outside the limit of a factor of 1.5.
+The hand noise is the root-sum-square of 4kT gamma gm over the four mirror devices, the two sources held in the mirror inputs (`XNLOADP` and `XPLOADN`), and the feed and diode of the pb line (`XNFEED` and `XPDIODE`), which reach Z through the gain gm(`XPLOADN`)/gm(`XPDIODE`), 3.16 at tt. The followers' noise moves both halves of the X stage alike when X is driven by a current source, so it cancels at Z, and so does that of the nb line, which feeds both mirror inputs. Gamma is 1. The long-channel value of 2/3 gives 12.2 pA/rtHz at tt, 0.72 of the bench, because the kit's noise model gives these devices an effective gamma of 1.2 to 1.6 for NMOS and 0.7 to 0.9 for PMOS at tt (each device's channel noise in the `.noise` run over 4kT gm). Gamma of 1 was chosen after that comparison. With it, a bench figure twice or half its true value falls outside the limit of a factor of 1.5.
 
 The hand rise time is 2.2 R C, with R of `res_load1k` from the kit's model equations at the corner, and C the 0.5 pF of the bench plus the capacitance at Z of the conveyor and the load cell, read from Im(Y)/omega at 10 MHz. The edge compared is the first one, into X from rest, where the bottom mirror carries the step. The edge out of X rises in 2.25 ns at tt and falls outside the 30 %, as does the step without its 0.5 pF.
 
