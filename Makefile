@@ -280,8 +280,9 @@ topology-%: venv
 MC = build/mc
 MC_SAMPLES ?= 300
 MC_JOBS ?= 4
+MC_SHORT_SAMPLES = 40
 MC_SIM = $(SIGNOFF) sim $(CONFIG) dc --corner tt --schematic --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(MC)/long
-MC_SHORT = $(SIGNOFF) sim $(CONFIG) dc --corner tt --schematic --samples 40 -j $(MC_JOBS) --out $(MC)/short
+MC_SHORT = $(SIGNOFF) sim $(CONFIG) dc --corner tt --schematic --samples $(MC_SHORT_SAMPLES) -j $(MC_JOBS) --out $(MC)/short
 
 mc: netlists
 	rm -rf $(MC)
@@ -289,7 +290,7 @@ mc: netlists
 	$(MC_SIM) > $(MC)/long.txt 2>&1 || true
 	$(MC_SHORT) > $(MC)/short.txt 2>&1 || true
 	$(PYTHON) -m ladcc.studies.mc $(MC)/long/spec/dc --samples $(MC_SAMPLES) --limits signoff/ladcc.limits.toml \
-		--command "$(MC_SIM)" --commit $(STUDY_COMMIT) --reference $(MC)/short/spec/dc 40 "$(MC_SHORT)" \
+		--command "$(MC_SIM)" --commit $(STUDY_COMMIT) --reference $(MC)/short/spec/dc $(MC_SHORT_SAMPLES) "$(MC_SHORT)" \
 		> $(MC)/report.rst || { cat $(MC)/long.txt $(MC)/short.txt; exit 1; }
 	cp $(MC)/report.rst doc/studies/mc_report.rst
 

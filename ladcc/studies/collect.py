@@ -30,13 +30,13 @@ class Record:
         return " ".join([self.corner] + [f"{name}={value}" for name, value in self.at])
 
 
-def number(text, line):
+def number(text, line, error=StudyError):
     try:
         value = float(text)
     except ValueError:
-        raise StudyError(f"cannot read {text!r} in {line!r}") from None
+        raise error(f"cannot read {text!r} in {line!r}") from None
     if not math.isfinite(value):
-        raise StudyError(f"{text} in {line!r}")
+        raise error(f"{text} in {line!r}")
     return value
 
 

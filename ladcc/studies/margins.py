@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -7,6 +6,7 @@ import sys
 from pathlib import Path
 
 from ladcc.checks.spice import statements
+from ladcc.studies.collect import number
 
 MOS = re.compile(r"(?i)^sky130_fd_pr__([np])fet_\w+$")
 KIT = re.compile(r"(?i)^sky130_fd_pr__\w+$")
@@ -144,13 +144,13 @@ def read(output, probes, found, errors=""):
         if printed:
             if label is None:
                 raise MarginError(f"{text!r} before any margins line")
-            value = number(printed[3], text)
+            value = number(printed[3], text, MarginError)
             points[label].setdefault(printed[1].lower(), {})[printed[2].lower()] = value
             continue
         figure = FIGURE.match(text)
         if figure and not text.startswith("@"):
             try:
-                figures[figure[1].lower()] = number(figure[2], text)
+                figures[figure[1].lower()] = number(figure[2], text, MarginError)
             except MarginError:
                 pass
     missing = [label or "(none)" for label in found if label not in points]
@@ -165,16 +165,6 @@ def read(output, probes, found, errors=""):
                 raise MarginError(f"ngspice printed no vds and vdsat of {probe} at margins {label}".rstrip())
             table[label][probe] = (values["vds"], values["vdsat"])
     return table, figures
-
-
-def number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MarginError(f"cannot read {text!r} in {line!r}") from None
-    if not math.isfinite(value):
-        raise MarginError(f"{text} in {line!r}")
-    return value
 
 
 def margins(points, probes, names):

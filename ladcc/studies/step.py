@@ -21,8 +21,6 @@ class StepError(RuntimeError):
 @dataclass
 class Edge:
     time: float
-    start: int
-    end: int
     rise: float
     settle: float
     overshoot: float
@@ -41,7 +39,7 @@ def crossing(rows, column, level, first, last, upward):
         if (before < level <= after) if upward else (before > level >= after):
             share = (level - before) / (after - before)
             return rows[index][0] + share * (rows[index + 1][0] - rows[index][0])
-    raise StepError(f"the {COLUMNS[column]} never passes {level:g} after {rows[first][0]:g} s")
+    raise StepError(f"column {column} never passes {level:g} after {rows[first][0]:g} s")
 
 
 def ramps(rows):
@@ -91,7 +89,7 @@ def response(rows, time, start, end):
             e0, e1 = abs(s0 - 1), abs(s1 - 1)
             settled = t0 + (e0 - BAND) / (e0 - e1) * (t1 - t0)
     peak = max(share for t, share in shares if t >= time)
-    return Edge(time, start, end, high - low, max(settled - time, 0.0), max(peak - 1, 0.0), change)
+    return Edge(time, high - low, max(settled - time, 0.0), max(peak - 1, 0.0), change)
 
 
 def edges(rows):
