@@ -185,6 +185,7 @@ TOPO_BENCHES = current ports tia swing loop startup
 # benches that probe one candidate's own nets, run with the kit resistor only, and the lone-device bench of third
 TOPO_DETAIL_held = held_detail
 TOPO_DETAIL_third = third_detail
+TOPO_DETAIL_track = track_detail
 TOPO_DEVICE_third = overcopy
 TOPO_COLLECT = $(PYTHON) -m ladcc.studies.collect
 TOPO_TABLES = summary_flat summary_emulated op cold hot current ports tia swing swing_x swing_nodes swing_m050 swing_m025 swing_p025 swing_p050 loop startup rows
@@ -201,12 +202,14 @@ TOPO_op = $(TOPO_ALL) --bench op-all --figures ix_ratio,offset_mv,idd_ma,iz_ua,a
 TOPO_COLD_diode = nat pfol nrep prep sink amp_tail pin nin
 TOPO_COLD_held = nat pfol nrep prep nbin nsink amp_tail pin nin pcg ncg
 TOPO_COLD_third = nat pfol nrep prep bsink amp_tail mpin mnin cgp cgn
+TOPO_COLD_track = nat pfol nrep prep nbin nsink amp_tail pin nin pcg ncg sz sd tz td
 comma = ,
 TOPO_cold = $(TOPO_ALL) --bench op-all --corners ss_cold,ff_cold,sf_cold,fs_cold --figures $(subst $() ,$(comma),$(TOPO_COLD_$*:%=margin_%)) --title '$* margins Vds - Vdsat at -40 C (mV, bench op)'
 # the devices that leave saturation at the fast hot corners, with the mirror input beside them
 TOPO_HOT_diode = prd prep pin pfol
 TOPO_HOT_held = pcg prcg pin
 TOPO_HOT_third = cgp cgprep mpin
+TOPO_HOT_track = pcg prcg pin sr
 TOPO_hot = $(TOPO_ALL) --bench op-all --corners ff_hot,fs_hot --figures $(subst $() ,$(comma),$(TOPO_HOT_$*:%=margin_%)) --title '$* margins Vds - Vdsat at 85 C, fast PMOS (mV, bench op)'
 TOPO_current = $(TOPO_ALL) --bench current --figures gain,bw_mhz,peak_db,phase_deg --title '$* current gain Iz/Ix (bench current)'
 TOPO_ports = $(TOPO_ALL) --bench ports --figures rx_ohm,ry_kohm,rz_kohm --title '$* port impedances (bench ports)'
