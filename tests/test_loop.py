@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from ladcc.studies import loop
-from ladcc.studies.loop import LoopError
+from benches import loop
+from benches.loop import LoopError
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from ladcc.studies import step
-from ladcc.studies.step import StepError
+from benches import step
+from benches.step import StepError
 
 STEP = 1e-11
 HOLD = 20e-9

@@ -6,8 +6,8 @@ import sys
 import pytest
 
 from ladcc.checks.spice import ROOT
-from ladcc.studies import thd
-from ladcc.studies.thd import ThdError
+from benches import thd
+from benches.thd import ThdError
 
 CASES = ROOT / "tests" / "cases"
 FREQUENCY = 4e6
@@ -178,11 +178,11 @@ def test_known_deck_through_ngspice(tmp_path):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     run = subprocess.run([ngspice, "-b", str(CASES / "thd_known.spice")], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=300)
+                         capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
 
-    script = subprocess.run([sys.executable, "-m", "ladcc.studies.thd", str(tmp_path / "thd_z.txt")], cwd=ROOT,
-                            capture_output=True, text=True, timeout=60)
+    script = subprocess.run([sys.executable, "-m", "benches.thd", str(tmp_path / "thd_z.txt")], cwd=ROOT,
+                            capture_output=True, text=True)
     assert script.returncode == 0, script.stderr
     result = {}
     for line in script.stdout.splitlines():

@@ -1,6 +1,6 @@
 import pytest
 
-from ladcc.studies import wrdata
+from benches import wrdata
 
 
 class CaseError(RuntimeError):

@@ -55,7 +55,7 @@ Device names are not known to a fixed deck, so ``op`` and ``swing`` are command 
 
 ``sweep_apart_ua`` is the largest difference of Iz between the DC sweep and the operating points at the five currents. It would show a second DC solution.
 
-The phase margin is the least margin over every unity crossing of \|T\|, with the phase unwrapped by ngspice (``cph``) and folded into -180 to 180 degrees, so that a loop of the wrong sign reads near 0. ``python -m ladcc.studies.loop`` finds the crossings in what the deck writes with ``wrdata``. The probe method instantiates ``ccii_core`` twice with AO and AI apart, one copy with a voltage injected in series and one with a current injected into AI, and combines the two returns by Middlebrook's formula T = (Tv Ti - 1)/(Tv + Ti + 2). The H method holds on an extracted netlist, and the probe method checks it.
+The phase margin is the least margin over every unity crossing of \|T\|, with the phase unwrapped by ngspice (``cph``) and folded into -180 to 180 degrees, so that a loop of the wrong sign reads near 0. ``python -m benches.loop`` finds the crossings in what the deck writes with ``wrdata``. The probe method instantiates ``ccii_core`` twice with AO and AI apart, one copy with a voltage injected in series and one with a current injected into AI, and combines the two returns by Middlebrook's formula T = (Tv Ti - 1)/(Tv + Ti + 2). The H method holds on an extracted netlist, and the probe method checks it.
 
 Study rows
 ----------

@@ -2,7 +2,7 @@ import argparse
 import math
 import sys
 
-from ladcc.studies import wrdata
+from benches import wrdata
 
 COLUMNS = ["frequency", "magnitude", "phase"]
 
@@ -47,7 +47,7 @@ def worst(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ladcc.studies.loop")
+    parser = argparse.ArgumentParser(prog="python -m benches.loop")
     parser.add_argument("data", help="frequency, |T| and unwrapped phase in degrees, as ngspice's wrdata writes them")
     parser.add_argument("--tag", default="", help="word added to the figure names, such as probe")
     args = parser.parse_args(argv)

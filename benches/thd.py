@@ -2,7 +2,7 @@ import argparse
 import math
 import sys
 
-from ladcc.studies import wrdata
+from benches import wrdata
 
 COLUMNS = ["time", "output"]
 STEP_TOLERANCE = 1e-3
@@ -86,7 +86,7 @@ def positive(kind):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ladcc.studies.thd")
+    parser = argparse.ArgumentParser(prog="python -m benches.thd")
     parser.add_argument("data", help="time and output columns, linearized, as ngspice's wrdata writes them")
     parser.add_argument("--frequency", type=positive(float), default=4e6, help="fundamental in Hz")
     parser.add_argument("--periods", type=positive(int), default=4, help="whole periods at the end of the record")

@@ -2,7 +2,7 @@ import argparse
 import sys
 from dataclasses import dataclass
 
-from ladcc.studies import wrdata
+from benches import wrdata
 
 COLUMNS = ["time", "input", "output"]
 LOW = 0.1
@@ -102,7 +102,7 @@ def edges(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ladcc.studies.step")
+    parser = argparse.ArgumentParser(prog="python -m benches.step")
     parser.add_argument("data", help="time, input and output, as ngspice's wrdata writes them")
     args = parser.parse_args(argv)
     try:

@@ -161,7 +161,7 @@ The rendered netlist has the device lines of the study's netlists, and it simula
 
 ### Benches
 
-Each bench in `benches/` is a plain ngspice deck that instantiates the conveyor as `xdut x y z vdd 0 ccii`, takes its supply from `{vdd}` and holds Y at 0.8 V. The decks reach only the five ports, so they will run unchanged on the extracted netlist. Z goes into 1 kOhm to 0.75 V unless the table says otherwise.
+Each bench in `benches/` is a plain ngspice deck that instantiates the conveyor as `xdut x y z vdd 0 ccii`, takes its supply from `{vdd}` and holds Y at 0.8 V. The decks reach only the five ports, so they will run unchanged on the extracted netlist. Z goes into 1 kOhm to 0.75 V unless the table says otherwise. The post scripts of the `loop`, `thd` and `step` decks are placed beside them in the Python package `benches`, with `benches/wrdata.py` reading the files that the decks write with `wrdata`. Sign-off runs them from the project root as `python -m benches.NAME`.
 
 | Bench | Set-up | Figures |
 |---|---|---|
@@ -177,13 +177,13 @@ Each bench in `benches/` is a plain ngspice deck that instantiates the conveyor 
 | `noise` | `.noise` at 1 MHz from a current source at X to V(z), with a noiseless 1 kOhm load | `in_pa`, the input-referred current noise at X |
 | `step` | steps of `{step_ma}` (0.25 and 0.5 mA) into X, back to zero, out of X and back, each held 60 ns, with `res_load1k` and 0.5 pF at Z | `rise_ns` (10 to 90 %), `settle_ns` (to 1 %) and `overshoot_pct`, each the worst of the four edges, and `rise_first_ns` of the first edge |
 
-The loop gain is T = H/(1 - H) for H = Vx/Vy. The deck writes \|T\| and its unwrapped phase, and `python -m ladcc.studies.loop` runs as the bench's post script and keeps the least margin over every unity crossing. Sign-off runs the `dc` bench over 40 mismatch samples at tt for `offset_sigma`, as well as at the nine corners for `supply_current`. The `voltage` bench has no row in the specification, so `signoff/ladcc.toml` gives it two stretch rows without a limit (`voltage_gain` and `voltage_bandwidth`), which make sign-off run it and print its figures.
+The loop gain is T = H/(1 - H) for H = Vx/Vy. The deck writes \|T\| and its unwrapped phase, and `python -m benches.loop` runs as the bench's post script and keeps the least margin over every unity crossing. Sign-off runs the `dc` bench over 40 mismatch samples at tt for `offset_sigma`, as well as at the nine corners for `supply_current`. The `voltage` bench has no row in the specification, so `signoff/ladcc.toml` gives it two stretch rows without a limit (`voltage_gain` and `voltage_bandwidth`), which make sign-off run it and print its figures.
 
 The load of the `noise` bench is written with `noisy=0`, so `in_pa` is the conveyor's own noise. The load's 4.07 pA/rtHz at 27 C would add to it in power. At 1 MHz the channel noise of the two mirrors and of the sources held in their inputs is most of the total, and flicker noise is under 5 % of the power at tt.
 
-The `step` deck writes the drive current and V(z), and `python -m ladcc.studies.step` runs as its post script. It finds every step of the drive, normalises V(z) from its level before the step to its level at the end of the hold, and reports the rise between 10 and 90 %, the time after the step at which V(z) last leaves a band of 1 %, and the overshoot. The hold is 60 ns because the offset loop, with its unity-gain frequency near 6 MHz, sets Vx back slowly after a large step. The script exits with 1 when V(z) is still more than 0.25 % off its final level in the last tenth of a hold, as well as on a missing or garbled file. The step bench has no row in the specification either, so three stretch rows without a limit (`step_rise`, `step_settle` and `step_overshoot`) make sign-off run it at both step sizes.
+The `step` deck writes the drive current and V(z), and `python -m benches.step` runs as its post script. It finds every step of the drive, normalises V(z) from its level before the step to its level at the end of the hold, and reports the rise between 10 and 90 %, the time after the step at which V(z) last leaves a band of 1 %, and the overshoot. The hold is 60 ns because the offset loop, with its unity-gain frequency near 6 MHz, sets Vx back slowly after a large step. The script exits with 1 when V(z) is still more than 0.25 % off its final level in the last tenth of a hold, as well as on a missing or garbled file. The step bench has no row in the specification either, so three stretch rows without a limit (`step_rise`, `step_settle` and `step_overshoot`) make sign-off run it at both step sizes.
 
-The `thd` deck writes V(z) linearized at 0.1 ns, and `python -m ladcc.studies.thd` runs as the bench's post script. It keeps the last four periods, after two periods of settling, and finds the fundamental and harmonics 2 to 10 by a DFT over exactly that window, so the DC level at Z does not count. `thd_db` is the root-sum-square of the harmonics over the fundamental. The script exits with 1, which voids the run, when the file is missing or garbled, the time step is not uniform, the record is shorter than the window or the fundamental is zero. In plain ngspice, `tests/cases/thd_known.spice` sums a 4 MHz sine and 2nd, 3rd and 5th harmonics of known size, and pytest requires the script to read its -41.14 dB within 1 dB. The 2nd harmonic alone (-46.0 dB) or 10 log10 of the amplitude ratio (-20.6 dB) would miss by more than that.
+The `thd` deck writes V(z) linearized at 0.1 ns, and `python -m benches.thd` runs as the bench's post script. It keeps the last four periods, after two periods of settling, and finds the fundamental and harmonics 2 to 10 by a DFT over exactly that window, so the DC level at Z does not count. `thd_db` is the root-sum-square of the harmonics over the fundamental. The script exits with 1, which voids the run, when the file is missing or garbled, the time step is not uniform, the record is shorter than the window or the fundamental is zero. In plain ngspice, `tests/cases/thd_known.spice` sums a 4 MHz sine and 2nd, 3rd and 5th harmonics of known size, and pytest requires the script to read its -41.14 dB within 1 dB. The 2nd harmonic alone (-46.0 dB) or 10 log10 of the amplitude ratio (-20.6 dB) would miss by more than that.
 
 ### Bench checks
 
