@@ -1,4 +1,6 @@
+import math
 from dataclasses import dataclass, field
+from typing import NamedTuple
 
 from ladcc import tech
 from ladcc.primitives.shapes import Box, cuts, new_cell, rect
@@ -259,8 +261,40 @@ def _free(li, crossing):
 
 def transistor(layout, name, device, w, l, fingers, drain="D", gate="G", source="S", well=True):
     """Multi-finger device with sources at both ends, drains up and sources down."""
-    if not isinstance(fingers, int) or fingers < 1:
-        raise ValueError(f"a transistor needs a whole number of fingers of at least 1, got {fingers}")
-    regions = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+    regions = _transistor_regions(fingers, drain, source)
     return finger_row(layout, name, device, w, l, [gate] * fingers, regions, up={drain}, order=[drain, gate, source],
                       well=well)
+
+
+def _transistor_regions(fingers, drain="D", source="S"):
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"a transistor needs a whole number of fingers of at least 1, got {fingers}")
+    return [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+
+
+class Junctions(NamedTuple):
+    drain_area: float
+    source_area: float
+    drain_perimeter: float
+    source_perimeter: float
+
+
+def junctions(w, l, fingers):
+    """Drain and source areas (um2) and perimeters (um) of the diffusion that transistor() draws.
+
+    Every perimeter is the region's whole outline, gate edges included. The kit's BSIM4 cards set
+    permod = 1, under which the model takes the gate edges back out of PS and PD, and Magic's
+    ext2spice writes the whole outline too.
+    """
+    for label, value in (("W", w), ("L", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{label} must be a positive size in um, got {value!r}")
+    width = tech.snap(w)
+    if width <= 0:
+        raise ValueError(f"W = {w} um snaps to nothing on the {tech.GRID_NM} nm grid")
+
+    regions = _transistor_regions(fingers)
+    area = SOURCE_DRAIN * width * 1e-6
+    perimeter = 2 * (SOURCE_DRAIN + width) * 1e-3
+    drains, sources = regions.count("D"), regions.count("S")
+    return Junctions(drains * area, sources * area, drains * perimeter, sources * perimeter)

@@ -23,14 +23,14 @@ XPRETP nd pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=12 mult=12
 * bottom mirror, input held by xncg, hold current returned at pd
 XNIN pd gn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.7 m=8 mult=8
 XNOUT Z gn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.7 m=8 mult=8
-XNCG gn vcn pd VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.7 m=3 mult=3
+XNCG gn vcn pd VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.7 m=12 mult=12
 XPLOADN gn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=12 mult=12
 XNRETN pd nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=12 mult=12
 
 * floor and ceiling
-XRFA VDD fl VSS sky130_fd_pr__res_xhigh_po_1p41 l={14.4*rtc}
-XRFB fl cl VSS sky130_fd_pr__res_xhigh_po_1p41 l={17.6*rtc}
-XRFC cl VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l={16*rtc}
+XRFA VDD fl VSS sky130_fd_pr__res_xhigh_po_1p41 l={12.8*rtc}
+XRFB fl cl VSS sky130_fd_pr__res_xhigh_po_1p41 l={24*rtc}
+XRFC cl VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l={11.2*rtc}
 
 * top selector, t = max(z, fl), vcp one replica vgs below. xsfeed copies the followers' current
 * from xsfd, so the diode xsd carries what the followers carry whatever the copy errors of nb and pb.
@@ -49,9 +49,9 @@ XTC fdn cl sb VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=4 mult=4
 XTD u u sb VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=4 mult=4
 XTFEED sb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=8 mult=8
 XTFD fdn fdn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 m=8 mult=8
-XTSINK u fdn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 m=16 mult=16
+XTSINK u fdn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 m=10 mult=10
 XTR vcn vcn u VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.7 m=1
-XTRFEED vcn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=4 mult=4
+XTRFEED vcn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=1
 
 * floating battery, replicas at 3/8 of the x stage
 XNREP nr AI m VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.5 m=3 mult=3
