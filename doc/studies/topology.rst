@@ -50,10 +50,26 @@ Every bench instantiates ``xdut x y z vdd 0 ccii rtc={rtc}``, takes its supply f
    * - ``overcopy``
      - one pfet_01v8_lvt (cell ``pfet_row``) per row, Vgs set for the row's density at 0.3 V of Vds
      - ``ratio_l0p7_0p9ua`` and so on (Id at 0.75 V over Id at 0.3 V of Vds, here for L = 0.7 um and 0.9 uA/um)
+   * - ``noise``
+     - AC current into X, noiseless load
+     - ``in_pa`` (X-port input current noise at 1 MHz in pA/rtHz, Z noise referred to X through Iz/Ix), as the sign-off bench ``noise``
+   * - ``thd``
+     - 4 MHz sine of 0.25 mA into X
+     - ``thd_db``, ``h2_db``, ``h3_db``, ``out_vpp`` from ``python -m benches.thd``, as the sign-off bench ``thd``
+   * - ``swing_mc``
+     - DC sweep of Ix over plus and minus 0.5 mA, then an operating point at -0.5, -0.25, 0, 0.25 and 0.5 mA
+     - ``chord_m050`` to ``chord_p050`` and their least and greatest ``gain_min`` and ``gain_max``, ``iz_rest_ua`` (current into Z at Ix = 0), ``nd_z_mv`` (nd - V(Z) at -0.5 mA), ``pd_z_mv`` (pd - V(Z) at +0.5 mA), ``sweep_apart_ua``
+   * - ``swing_offset``
+     - as ``swing_mc``, with ``{offt}`` and ``{offb}`` passed to the conveyor
+     - as ``swing_mc``
 
 Device names are not known to a fixed deck, so ``op`` and ``swing`` are command benches. ``python -m ladcc.studies.margins`` walks the netlist from ``ccii`` down to every kit MOS device, replaces each control line ``margins LABEL`` of the deck by prints of that device's vds and vdsat, runs ngspice on the deck with the run's header and netlist, and prints the figures. The kit's pfet reports vds and vdsat with the n-channel sign, so one formula serves both polarities. The four start-up devices of the reference (XMPULL1, XMPULL2, XMDETECT and XMSTART) are left out, as in the bias study, because they are not meant to be saturated. ``signoff sim`` shows at most 30 figures of a run, so every figure, each device's margin included, is also written to ``figures.txt`` in the run's folder as a line of bench ``op-all`` or ``swing-all``, which the tables read.
 
 ``sweep_apart_ua`` is the largest difference of Iz between the DC sweep and the operating points at the five currents. It would show a second DC solution.
+
+``noise`` and ``thd`` are the sign-off decks with the candidate's rtc and Y at ``{vy}``. ``swing_mc`` and ``swing_offset`` probe the held drains nd and pd inside ``ccii_core``, so they run only on candidates that have both nets (``held`` and ``track``). They are meant for mismatch runs outside CI (``--samples N``). ``signoff sim`` then prints only the range and sigma of each figure, and each sample's figures stand in ``run.log`` of its folder ``CORNER_..._sample_SEED``. Sample K is run with seed K, or with seed 10000 S + K under ``--seed S``.
+
+``swing_offset`` needs a candidate whose ``ccii`` takes the parameters offt and offb. ``python -m ladcc.studies.gate_offset IN OUT --gate XSZ=offt --gate XTZ=offb`` writes such a copy. It moves the gate of each named device to a new net, joins that net to the old gate through a source ``V<NAME>OFF`` of value ``{PARAMETER}`` (so the gate sits PARAMETER above its old net), and adds the parameter with a default of 0 to every subcircuit from the device's up to ``ccii``. The copy contains ideal sources, so it stays in ``build/`` and is placed in this folder as a candidate file only for the run.
 
 The phase margin is the least margin over every unity crossing of \|T\|, with the phase unwrapped by ngspice (``cph``) and folded into -180 to 180 degrees, so that a loop of the wrong sign reads near 0. ``python -m benches.loop`` finds the crossings in what the deck writes with ``wrdata``. The probe method instantiates ``ccii_core`` twice with AO and AI apart, one copy with a voltage injected in series and one with a current injected into AI, and combines the two returns by Middlebrook's formula T = (Tv Ti - 1)/(Tv + Ti + 2). The H method holds on an extracted netlist, and the probe method checks it.
 

@@ -74,8 +74,10 @@ XCQ q VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * bias lines
 XNDIODE nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=16 mult=16
-XNFEED pb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=4 mult=4
-XPDIODE pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=4 mult=4
+* the pb reference branch carries 16 units, because its own noise reaches z through the hold and
+* return sources of both mirrors
+XNFEED pb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=16 mult=16
+XPDIODE pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=16 mult=16
 .ends
 
 .subckt ccii X Y Z VDD VSS rtc=1
