@@ -186,6 +186,9 @@ TOPO_BENCHES = current ports tia swing loop startup
 TOPO_DETAIL_held = held_detail
 TOPO_DETAIL_third = third_detail
 TOPO_DETAIL_track = track_detail
+# benches of one candidate that run with both resistor models, and its runs beyond the nine corners
+TOPO_EXTRA_track = load gz latch supply noise thd
+TOPO_MORE_track = topology-more-track
 TOPO_DEVICE_third = overcopy
 TOPO_COLLECT = $(PYTHON) -m ladcc.studies.collect
 TOPO_TABLES = summary_flat summary_emulated op cold hot current ports tia swing swing_x swing_nodes swing_m050 swing_m025 swing_p025 swing_p050 loop startup rows
@@ -267,15 +270,43 @@ topology-%: venv
 	rm -rf $$out; mkdir -p $$out; \
 	$(PYTHON) -m ladcc.studies.tempco factors signoff/ladcc.limits.toml > $$out/factors.txt; \
 	$(call topo_run,op -D candidate=$* --at vy=$$vy --at kx=$$kx --at rtc=1 --out $$out/flat_op,$$out/flat_op.txt); \
-	$(call topo_run,$(TOPO_BENCHES) $(TOPO_DETAIL_$*) -D candidate=$* --at vy=$$vy --at rtc=1 --out $$out/flat,$$out/flat.txt); \
+	$(call topo_run,$(TOPO_BENCHES) $(TOPO_DETAIL_$*) $(TOPO_EXTRA_$*) -D candidate=$* --at vy=$$vy --at rtc=1 --out $$out/flat,$$out/flat.txt); \
 	$(if $(TOPO_DEVICE_$*),$(call topo_run,$(TOPO_DEVICE_$*) --out $$out/device,$$out/device.txt);) \
 	while read corner factor; do \
 		$(call topo_run,op -D candidate=$* --corner $$corner --at vy=$$vy --at kx=$$kx --at rtc=$$factor --out $$out/emulated_op_$$corner,$$out/emulated_op_$$corner.txt); \
-		$(call topo_run,$(TOPO_BENCHES) -D candidate=$* --corner $$corner --at vy=$$vy --at rtc=$$factor --out $$out/emulated_$$corner,$$out/emulated_$$corner.txt); \
+		$(call topo_run,$(TOPO_BENCHES) $(TOPO_EXTRA_$*) -D candidate=$* --corner $$corner --at vy=$$vy --at rtc=$$factor --out $$out/emulated_$$corner,$$out/emulated_$$corner.txt); \
 	done < $$out/factors.txt; \
 	cat $$out/flat_op.txt $$out/flat.txt $(if $(TOPO_DEVICE_$*),$$out/device.txt) $$out/emulated_*.txt > $$out/all.txt; \
 	cat $$(find $$out/flat_op $$out/flat -name figures.txt | sort) $$(find $$out -path '*/emulated_*' -name figures.txt | sort) >> $$out/all.txt
+	$(if $(TOPO_MORE_$*),$(MAKE) --no-print-directory $(TOPO_MORE_$*))
 	$(foreach table,$(TOPO_TABLES) $(TOPO_TABLES_$*),$(call topo_table,$(table)) && ) true
+
+# track beyond the nine-corner benches, kit resistor model: the drawn junction areas, the pb reference
+# branch at its former 4 units, mismatch samples, and selector offsets of 3 sigma at the hot fast corners
+TRACK = $(TOPO)/track/more
+TRACK_ARGS = -D candidate=track --at vy=0.8 --at rtc=1
+TRACK_SEED = 20261223
+TRACK_SAMPLES = 40
+TRACK_STEP = 0.01
+
+topology-more-track: venv
+	rm -rf $(TRACK)
+	mkdir -p $(TRACK)/junctions $(TRACK)/pb4 $(TRACK)/offset
+	$(PYTHON) -m ladcc.studies.junctions $(TOPO_DIR)/ccii_track.spice $(TRACK)/junctions/ccii_track.spice
+	$(call topo_run,current tia $(TRACK_ARGS) -D folder=$(TRACK)/junctions --out $(TRACK)/junctions/runs,$(TRACK)/junctions.txt)
+	sed -e '/^XNFEED /s/m=16 mult=16/m=4 mult=4/' -e '/^XPDIODE /s/m=16 mult=16/m=4 mult=4/' $(TOPO_DIR)/ccii_track.spice > $(TRACK)/pb4/ccii_track.spice
+	test $$(grep -c 'm=4 mult=4' $(TRACK)/pb4/ccii_track.spice) = $$(( $$(grep -c 'm=4 mult=4' $(TOPO_DIR)/ccii_track.spice) + 2 ))
+	$(call topo_run,noise $(TRACK_ARGS) -D folder=$(TRACK)/pb4 --out $(TRACK)/pb4/runs,$(TRACK)/pb4.txt)
+	$(call topo_run,swing_mc $(TRACK_ARGS) --corner tt$(comma)ff_hot$(comma)fs_hot --samples $(TRACK_SAMPLES) --seed $(TRACK_SEED) --out $(TRACK)/mc,$(TRACK)/mc.txt)
+	$(PYTHON) -m ladcc.studies.gate_offset $(TOPO_DIR)/ccii_track.spice $(TRACK)/offset/ccii_track.spice --gate XSZ=offt --gate XTZ=offb
+	$(call topo_run,swing_offset $(TRACK_ARGS) -D folder=$(TRACK)/offset --corner ff_hot$(comma)fs_hot --at offt=0$(comma)$(TRACK_STEP) --at offb=0$(comma)$(TRACK_STEP) --out $(TRACK)/probe,$(TRACK)/probe.txt)
+	for corner in ff_hot fs_hot; do \
+		set -- $$($(PYTHON) -m ladcc.studies.samples offsets $(TRACK)/mc/spec/swing_mc --seed $(TRACK_SEED) --samples $(TRACK_SAMPLES) \
+			--corner $$corner --probe $(TRACK)/probe/spec/swing_offset --step $(TRACK_STEP)) && [ $$# = 2 ] || exit 1; \
+		echo "$$corner $$1 $$2" >> $(TRACK)/offsets.txt; \
+		$(call topo_run,swing_offset $(TRACK_ARGS) -D folder=$(TRACK)/offset --corner $$corner --at offt=-$$1$(comma)$$1 --at offb=-$$2$(comma)$$2 --out $(TRACK)/offset_$$corner,$(TRACK)/offset_$$corner.txt) || exit 1; \
+	done
+	cat $(TRACK)/offset_ff_hot.txt $(TRACK)/offset_fs_hot.txt > $(TRACK)/offset.txt
 
 # long Monte Carlo of offset_sigma at tt, outside CI, and a run of sign-off's 40 samples that its first
 # samples must match. signoff sim also exits 1 for a missed row, so its status is ignored and the report

@@ -191,3 +191,33 @@ def test_main_writes_nothing_for_a_bad_sizing(tmp_path, sizing, capsys):
     assert "no entry amp.XPOLE" in capsys.readouterr().err
     assert netlist.main([str(output), "--sizing", str(CASES / "ccii_sizing.json")]) == 0
     assert output.read_text() == (CASES / "ccii_netlist.spice").read_text()
+
+
+# the shipped sizing against the study netlist it was taken from
+
+STUDY = Path(__file__).resolve().parents[1] / "doc" / "studies" / "topology" / "ccii_track.spice"
+
+
+def core_devices(text):
+    """Name, nodes, model and plain W, L, m and l of every device line of ccii_core."""
+    body = text[text.index(".subckt ccii_core"):]
+    body = body[:body.index(".ends")]
+    found = {}
+    for words in instances(body):
+        if words[0].lower() in ("xbias", "xamp"):
+            continue
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        if "l" in values and "rtc" in values["l"]:
+            values["l"] = re.sub(r"^\{([0-9.]+)\*rtc\}$", r"\1", values["l"])
+        values.setdefault("m", "1")
+        plain = [word for word in words if "=" not in word]
+        found[words[0]] = (plain[1:], {key: float(value) for key, value in values.items() if key != "mult"})
+    return found
+
+
+def test_shipped_sizing_has_the_device_lines_of_the_study_netlist():
+    rendered = core_devices(netlist.render(netlist.load(netlist.SIZING)))
+    study = core_devices(STUDY.read_text())
+    assert rendered.keys() == study.keys()
+    for name in study:
+        assert rendered[name] == study[name], name

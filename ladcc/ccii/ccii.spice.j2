@@ -50,33 +50,45 @@ xamp Y X AO VDD VSS ibn1 amp
 {{ ccii_core("XNAT", "nd AI X VSS") }}
 {{ ccii_core("XPFOL", "pd b X X") }}
 
-* top mirror, input held by xpcg
+* top mirror, input held by xpcg, hold current returned at nd
 {{ ccii_core("XPIN", "nd gp VDD VDD") }}
 {{ ccii_core("XPOUT", "Z gp VDD VDD") }}
 {{ ccii_core("XPCG", "gp vcp nd VDD") }}
 {{ ccii_core("XNLOADP", "gp nb VSS VSS") }}
+{{ ccii_core("XPRETP", "nd pb VDD VDD") }}
 
-* bottom mirror, input held by xncg
+* bottom mirror, input held by xncg, hold current returned at pd
 {{ ccii_core("XNIN", "pd gn VSS VSS") }}
 {{ ccii_core("XNOUT", "Z gn VSS VSS") }}
 {{ ccii_core("XNCG", "gn vcn pd VSS") }}
 {{ ccii_core("XPLOADN", "gn pb VDD VDD") }}
+{{ ccii_core("XNRETN", "pd nb VSS VSS") }}
 
-* gate of xpcg
-* the divider sets the held vds of the top mirror input to 0.6 of the replica's |vgs|. this
-* leaves xpcg in triode at ff and fs 85 c, which was taken over an input near its vdsat
-* because such an input made the top mirror over-copy.
-{{ ccii_core("XPMR", "gm gm VDD VDD") }}
-{{ ccii_core("XRTOP", "VDD r1 VSS") }}
-{{ ccii_core("XRBOT", "r1 gm VSS") }}
-{{ ccii_core("XNLOADM", "gm nb VSS VSS") }}
-{{ ccii_core("XPCR", "vcp vcp r1 VDD") }}
-{{ ccii_core("XNLOADV", "vcp nb VSS VSS") }}
+* floor and ceiling
+{{ ccii_core("XRFA", "VDD fl VSS") }}
+{{ ccii_core("XRFB", "fl cl VSS") }}
+{{ ccii_core("XRFC", "cl VSS VSS") }}
 
-* gate of xncg
-{{ ccii_core("XNMR", "s1 s1 VSS VSS") }}
-{{ ccii_core("XNCR", "vcn vcn s1 VSS") }}
-{{ ccii_core("XPLOADV", "vcn pb VDD VDD") }}
+* top selector, t = max(z, fl), vcp one replica vgs below. xsfeed copies the followers' current
+* from xsfd, so the diode xsd carries what the followers carry whatever the copy errors of nb and pb.
+{{ ccii_core("XSZ", "fd Z st VSS") }}
+{{ ccii_core("XSF", "fd fl st VSS") }}
+{{ ccii_core("XSD", "t t st VSS") }}
+{{ ccii_core("XSSINK", "st nb VSS VSS") }}
+{{ ccii_core("XSFD", "fd fd VDD VDD") }}
+{{ ccii_core("XSFEED", "t fd VDD VDD") }}
+{{ ccii_core("XSR", "vcp vcp t VDD") }}
+{{ ccii_core("XSRSINK", "vcp nb VSS VSS") }}
+
+* bottom selector, u = min(z, cl), vcn one replica vgs above
+{{ ccii_core("XTZ", "fdn Z sb VDD") }}
+{{ ccii_core("XTC", "fdn cl sb VDD") }}
+{{ ccii_core("XTD", "u u sb VDD") }}
+{{ ccii_core("XTFEED", "sb pb VDD VDD") }}
+{{ ccii_core("XTFD", "fdn fdn VSS VSS") }}
+{{ ccii_core("XTSINK", "u fdn VSS VSS") }}
+{{ ccii_core("XTR", "vcn vcn u VSS") }}
+{{ ccii_core("XTRFEED", "vcn pb VDD VDD") }}
 
 * floating battery
 {{ ccii_core("XNREP", "nr AI m VSS") }}

@@ -39,13 +39,14 @@ WANTED = {
     "step": ("rise_first_ns",),
     "zport": ("cz_ff",),
     "noise_devices": ("xpin_ms", "xpout_ms", "xnin_ms", "xnout_ms", "xnloadp_ms", "xploadn_ms",
-                      "xnfeed_ms", "xpdiode_ms"),
+                      "xpretp_ms", "xnretn_ms", "xnfeed_ms", "xpdiode_ms"),
 }
 
-# mirror devices and the sources held in the mirror inputs reach z one to one. the pb line's feed and
-# diode reach it through the gain of xploadn over xpdiode. the followers' noise leaves both halves alike
-# and cancels at z, as does that of the nb line, which moves both mirror inputs by about the same current.
-DIRECT = ("xpin_ms", "xpout_ms", "xnin_ms", "xnout_ms", "xnloadp_ms", "xploadn_ms")
+# mirror devices and the hold and return sources at the mirror inputs reach z one to one. the pb line's
+# feed and diode reach it through the gain of its two copies there, xploadn and xpretp, over xpdiode.
+# the followers' noise leaves both halves alike and cancels at z, as does that of the nb line, whose
+# copies in the two mirror inputs are matched by copies of pb.
+DIRECT = ("xpin_ms", "xpout_ms", "xnin_ms", "xnout_ms", "xnloadp_ms", "xploadn_ms", "xpretp_ms", "xnretn_ms")
 PB_LINE = ("xnfeed_ms", "xpdiode_ms")
 
 
@@ -121,7 +122,7 @@ def noise_sum(figures, temp):
     """X-port current noise in pA/rtHz from 4kT gamma gm of each device that reaches z."""
     if figures["xpdiode_ms"] <= 0:
         raise CheckError(f"gm of xpdiode is {figures['xpdiode_ms']} mS")
-    gain = figures["xploadn_ms"] / figures["xpdiode_ms"]
+    gain = (figures["xploadn_ms"] + figures["xpretp_ms"]) / figures["xpdiode_ms"]
     shares = [(figures[name], 1.0) for name in DIRECT] + [(figures[name], gain) for name in PB_LINE]
     if any(gm <= 0 for gm, _ in shares):
         raise CheckError(f"a device that reaches z has no transconductance: {figures}")

@@ -1,5 +1,5 @@
 * written by python -m ladcc.ccii.netlist, do not edit
-* sizing: test case, the held-drain point of the topology study
+* sizing: test case, the Z-tracking point of the topology study
 
 .subckt bias_tr VDD VSS IBN1 IBN2
 
@@ -50,33 +50,45 @@ xamp Y X AO VDD VSS ibn1 amp
 XNAT nd AI X VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.5 m=8 mult=8
 XPFOL pd b X X sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 m=32 mult=32
 
-* top mirror, input held by xpcg
-XPIN nd gp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.7 m=24 mult=24
-XPOUT Z gp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.7 m=24 mult=24
+* top mirror, input held by xpcg, hold current returned at nd
+XPIN nd gp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.7 m=16 mult=16
+XPOUT Z gp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.7 m=16 mult=16
 XPCG gp vcp nd VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.7 m=12 mult=12
 XNLOADP gp nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=12 mult=12
+XPRETP nd pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=12 mult=12
 
-* bottom mirror, input held by xncg
+* bottom mirror, input held by xncg, hold current returned at pd
 XNIN pd gn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.7 m=8 mult=8
 XNOUT Z gn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.7 m=8 mult=8
-XNCG gn vcn pd VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.7 m=3 mult=3
+XNCG gn vcn pd VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.7 m=12 mult=12
 XPLOADN gn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=12 mult=12
+XNRETN pd nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=12 mult=12
 
-* gate of xpcg
-* the divider sets the held vds of the top mirror input to 0.6 of the replica's |vgs|. this
-* leaves xpcg in triode at ff and fs 85 c, which was taken over an input near its vdsat
-* because such an input made the top mirror over-copy.
-XPMR gm gm VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.7 m=2 mult=2
-XRTOP VDD r1 VSS sky130_fd_pr__res_xhigh_po_1p41 l=24
-XRBOT r1 gm VSS sky130_fd_pr__res_xhigh_po_1p41 l=16
-XNLOADM gm nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=10 mult=10
-XPCR vcp vcp r1 VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.7
-XNLOADV vcp nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5
+* floor and ceiling
+XRFA VDD fl VSS sky130_fd_pr__res_xhigh_po_1p41 l=12.8
+XRFB fl cl VSS sky130_fd_pr__res_xhigh_po_1p41 l=24
+XRFC cl VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l=11.2
 
-* gate of xncg
-XNMR s1 s1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.7 m=2 mult=2
-XNCR vcn vcn s1 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.7 m=20 mult=20
-XPLOADV vcn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=4 mult=4
+* top selector, t = max(z, fl), vcp one replica vgs below. xsfeed copies the followers' current
+* from xsfd, so the diode xsd carries what the followers carry whatever the copy errors of nb and pb.
+XSZ fd Z st VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 m=4 mult=4
+XSF fd fl st VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 m=4 mult=4
+XSD t t st VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 m=4 mult=4
+XSSINK st nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=8 mult=8
+XSFD fd fd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=8 mult=8
+XSFEED t fd VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=12 mult=12
+XSR vcp vcp t VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.7 m=2 mult=2
+XSRSINK vcp nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=2 mult=2
+
+* bottom selector, u = min(z, cl), vcn one replica vgs above
+XTZ fdn Z sb VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=4 mult=4
+XTC fdn cl sb VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=4 mult=4
+XTD u u sb VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=4 mult=4
+XTFEED sb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=8 mult=8
+XTFD fdn fdn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 m=8 mult=8
+XTSINK u fdn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 m=10 mult=10
+XTR vcn vcn u VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.7
+XTRFEED vcn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1
 
 * floating battery
 XNREP nr AI m VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.5 m=3 mult=3
@@ -99,8 +111,8 @@ XCQ q VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * bias lines
 XNDIODE nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=16 mult=16
-XNFEED pb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=4 mult=4
-XPDIODE pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=4 mult=4
+XNFEED pb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=16 mult=16
+XPDIODE pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=16 mult=16
 .ends
 
 .subckt ccii X Y Z VDD VSS
