@@ -67,7 +67,7 @@ Device names are not known to a fixed deck, so ``op`` and ``swing`` are command 
 
 ``sweep_apart_ua`` is the largest difference of Iz between the DC sweep and the operating points at the five currents. It would show a second DC solution.
 
-``noise`` and ``thd`` are the sign-off decks with the candidate's rtc and Y at ``{vy}``. ``swing_mc`` and ``swing_offset`` probe the held drains nd and pd inside ``ccii_core``, so they run only on candidates that have both nets (``held`` and ``track``). They are meant for mismatch runs outside CI (``--samples N``). ``signoff sim`` then prints only the range and sigma of each figure, and each sample's figures stand in ``run.log`` of its folder ``CORNER_..._sample_SEED``. Sample K is run with seed K, or with seed 10000 S + K under ``--seed S``.
+``noise`` and ``thd`` are the sign-off decks with the candidate's rtc and Y at ``{vy}``. ``swing_mc`` and ``swing_offset`` probe the held drains nd and pd inside ``ccii_core``, so they run only on candidates that have both nets (``held`` and ``track``). They are meant for mismatch runs outside CI (``--samples N``). ``signoff sim`` then prints only the range and sigma of each figure, and each sample's figures stand in ``run.log`` of its folder ``CORNER_..._sample_SEED``. Sample K is run with seed K, or under ``--seed S`` with seed 10000 (S mod 100000) + K, so that ``--seed 20261223`` gives seeds 612230001 and up. ``python -m ladcc.studies.samples table`` reads those folders and gives the mean, sigma (n - 1), least and greatest of each figure with its sample.
 
 ``swing_offset`` needs a candidate whose ``ccii`` takes the parameters offt and offb. ``python -m ladcc.studies.gate_offset IN OUT --gate XSZ=offt --gate XTZ=offb`` writes such a copy. It moves the gate of each named device to a new net, joins that net to the old gate through a source ``V<NAME>OFF`` of value ``{PARAMETER}`` (so the gate sits PARAMETER above its old net), and adds the parameter with a default of 0 to every subcircuit from the device's up to ``ccii``. The copy contains ideal sources, so it stays in ``build/`` and is placed in this folder as a candidate file only for the run.
 
