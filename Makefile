@@ -194,6 +194,7 @@ TOPO_COLLECT = $(PYTHON) -m ladcc.studies.collect
 TOPO_TABLES = summary_flat summary_emulated op cold hot current ports tia swing swing_x swing_nodes swing_m050 swing_m025 swing_p025 swing_p050 loop startup rows
 TOPO_TABLES_held = nodes battery common_gate top_mirror bottom_mirror
 TOPO_TABLES_third = nodes common_gate top_mirror bottom_mirror overcopy
+TOPO_TABLES_track = nodes top_mirror bottom_mirror tracking load gz latch supply noise thd junctions pb4 mc offset
 
 # tables of one candidate, $* being its name
 TOPO_ALL = $(TOPO)/$*/all.txt
@@ -229,12 +230,15 @@ TOPO_startup = $(TOPO_ALL) --bench startup --figures idd_ratio --title '$* start
 # held nodes and mirror devices, Z into 1 kOhm, from the candidate's own detail bench
 TOPO_NODES_held = nd_drop_v,pd_v,vgs_pin_mv,b_v
 TOPO_NODES_third = dn_drop_v,dp_v,vgs_mpin_mv,b_v
+TOPO_NODES_track = fl_v,cl_v,nd_rest_v,pd_rest_v,pcg_margin_mv_rest,ncg_margin_mv_rest
 TOPO_GATE_held = vds_pcg_mv,vdsat_pcg_mv,vdsat_pin_mv,top_headroom_mv
 TOPO_GATE_third = vds_cgp_mv,vdsat_cgp_mv,vdsat_mpin_mv,top_headroom_mv
 TOPO_TOP_held = id_pin_ua_rest,id_pout_ua_rest,vds_pin_mv_rest,vds_pout_mv_rest,id_pin_ua_m050,id_pout_ua_m050,vds_pin_mv_m050,vds_pout_mv_m050,chord_loss_top,chord_m050
 TOPO_TOP_third = id_mpin_ua_rest,id_mpout_ua_rest,density_mpin_ua_um_rest,copy_top_ua_rest,copy_ratio_top_rest,id_mpin_ua_m050,id_mpout_ua_m050,density_mpin_ua_um_m050,vds_mpin_mv_m050,vds_mpout_mv_m050,chord_loss_top
+TOPO_TOP_track = id_pin_ua_rest,id_pout_ua_rest,id_pin_ua_m050,id_pout_ua_m050,chord_m050
 TOPO_BOTTOM_held = id_nin_ua_rest,id_nout_ua_rest,vds_nin_mv_rest,vds_nout_mv_rest,id_nin_ua_p050,id_nout_ua_p050,vds_nin_mv_p050,vds_nout_mv_p050,chord_loss_bottom,chord_p050
 TOPO_BOTTOM_third = id_mnin_ua_rest,id_mnout_ua_rest,copy_bottom_ua_rest,id_mnin_ua_m050,id_mnout_ua_m050,chord_loss_bottom
+TOPO_BOTTOM_track = id_nin_ua_rest,id_nout_ua_rest,id_nin_ua_p050,id_nout_ua_p050,chord_p050
 TOPO_nodes = $(TOPO_ALL) --bench $*_detail --figures $(TOPO_NODES_$*) --title '$* held nodes at rest, kit resistor model (V and mV, bench $*_detail)'
 TOPO_battery = $(TOPO_ALL) --bench $*_detail --figures b_v,bd_v,prep_over_ib_m050 --title '$* battery nodes at rest and XPREP current over IB at Ix = -0.5 mA, kit resistor model (bench $*_detail)'
 TOPO_common_gate = $(TOPO_ALL) --bench $*_detail --figures $(TOPO_GATE_$*) --title '$* top common-gate device and mirror input at rest, kit resistor model (mV, bench $*_detail)'
@@ -242,13 +246,27 @@ TOPO_top_mirror = $(TOPO_ALL) --bench $*_detail --figures $(TOPO_TOP_$*) --title
 TOPO_bottom_mirror = $(TOPO_ALL) --bench $*_detail --figures $(TOPO_BOTTOM_$*) --title '$* bottom mirror at rest and at the end of the swing, kit resistor model (uA and mV, bench $*_detail)'
 TOPO_overcopy = $(TOPO_ALL) --bench overcopy --corners tt,ss_cold,sf_cold,fs_hot --figures ratio_l0p7_0p9ua,ratio_l1p0_0p3ua,ratio_l1p0_0p9ua,ratio_l1p5_0p9ua --title 'Id(0.75 V)/Id(0.3 V) of one pfet_01v8_lvt at fixed Vgs, by L and density at 0.3 V (bench overcopy)'
 TOPO_rows = $(TOPO)/$*/flat_op.txt $(TOPO)/$*/flat.txt --rows --title '$* rows of the specification and the study, kit resistor model'
+TOPO_tracking = $(TOPO_ALL) --bench track_detail --figures nd_z_mv_m050,t_z_mv_m050,z_m050_v,nd_z_mv_m025,pd_z_mv_p025,pd_z_mv_p050,u_z_mv_p050,z_p050_v --title '$* held drains against Z over the swing, kit resistor model (mV and V, bench track_detail)'
+TOPO_load = $(TOPO_ALL) --bench load --figures gain --title '$* Iz/Ix at 100 kHz with 800 and 1250 Ohm at Z (bench load)'
+TOPO_gz = $(TOPO_ALL) --bench gz --figures gz_m050_us,gz_m025_us,gz_zero_us,gz_p025_us,gz_p050_us,gz_min_us,gz_min_vz_v,rload_max_kohm --title '$* least large-signal conductance at Z over V(Z) of 0.25 to 1.25 V (uS, bench gz)'
+TOPO_latch = $(TOPO_ALL) --bench latch --figures apart_open_z_mv,apart_open_x_mv,apart_20k_z_mv,apart_20k_x_mv,settle_open_z_mv,settle_20k_z_mv --title '$* up and down sweeps of Ix and a 5 uA step, Z open and into 20 kOhm (mV, bench latch)'
+TOPO_supply = $(TOPO_ALL) --bench supply --figures idd_ma_nom,idd_ma_high,idd_ma_low,idd_ratio_high,idd_ratio_low,offset_step_high_mv,offset_step_low_mv --title '$* supply steps of 5 % (bench supply)'
+TOPO_noise = $(TOPO_ALL) --bench noise --figures in_pa --title '$* X-port current noise at 1 MHz (pA/rtHz, bench noise)'
+TOPO_thd = $(TOPO_ALL) --bench thd --figures thd_db,h2_db,h3_db,out_vpp --title '$* distortion at 4 MHz and 0.5 Vpp (bench thd)'
+TOPO_junctions = $(TRACK)/junctions.txt --bench current --figures gain,bw_mhz,peak_db --title '$* current gain with the drawn junction areas, kit resistor model (bench current)'
+TOPO_pb4 = $(TRACK)/pb4.txt --bench noise --figures in_pa --title '$* X-port current noise with the pb reference branch at its former 4 units (pA/rtHz, bench noise)'
+TOPO_mc = $(TRACK)/mc/spec/swing_mc --seed $(TRACK_SEED) --samples $(TRACK_SAMPLES) --corners tt,ff_hot,fs_hot --figures gain_min,chord_m050,chord_p050,iz_rest_ua,nd_z_mv,pd_z_mv --title '$* over $(TRACK_SAMPLES) mismatch samples, kit resistor model (bench swing_mc)'
+TOPO_offset = $(TRACK)/offset.txt --bench swing_offset --figures chord_m050,chord_m025,chord_p025,chord_p050,gain_min,gain_max,nd_z_mv,pd_z_mv --title '$* chord gains with 3 sigma of selector offset at the Z gates, kit resistor model (bench swing_offset)'
 
 define topo_run
 $(TOPO_SIM) $(1) > $(2) || $(TOPO_COLLECT) $(2) --check || { cat $(2); exit 1; }
 endef
 
+# a table is made by collect unless TOPO_TOOL_NAME names the study module that makes it
+TOPO_TOOL_mc = ladcc.studies.samples table
+
 define topo_table
-printf '.. begin %s-%s\n\nMade by ``python -m ladcc.studies.collect %s``.\n\n' $* $(1) "$(TOPO_$(1))" >> $(TOPO)/$*/tables.rst && $(TOPO_COLLECT) $(TOPO_$(1)) >> $(TOPO)/$*/tables.rst && printf '\n.. end %s-%s\n\n' $* $(1) >> $(TOPO)/$*/tables.rst
+printf '.. begin %s-%s\n\nMade by ``python -m %s %s``.\n\n' $* $(1) "$(or $(TOPO_TOOL_$(1)),ladcc.studies.collect)" "$(TOPO_$(1))" >> $(TOPO)/$*/tables.rst && $(PYTHON) -m $(or $(TOPO_TOOL_$(1)),ladcc.studies.collect) $(TOPO_$(1)) >> $(TOPO)/$*/tables.rst && printf '\n.. end %s-%s\n\n' $* $(1) >> $(TOPO)/$*/tables.rst
 endef
 
 studies-topology: venv
