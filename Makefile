@@ -180,21 +180,22 @@ studies-amp: venv
 TOPO = build/studies/topology
 TOPO_DIR = doc/studies/topology
 TOPO_CANDIDATES = $(sort $(patsubst $(TOPO_DIR)/ccii_%.spice,%,$(wildcard $(TOPO_DIR)/ccii_*.spice)))
-TOPO_SIM = $(SIGNOFF) sim $(TOPO_DIR)/topology.toml --schematic -j 4
+TOPO_JOBS ?= 4
+TOPO_SIM = $(SIGNOFF) sim $(TOPO_DIR)/topology.toml --schematic -j $(TOPO_JOBS)
 TOPO_BENCHES = current ports tia swing loop startup
 # benches that probe one candidate's own nets, run with the kit resistor only, and the lone-device bench of third
 TOPO_DETAIL_held = held_detail
 TOPO_DETAIL_third = third_detail
 TOPO_DETAIL_track = track_detail
 # benches of one candidate that run with both resistor models, and its runs beyond the nine corners
-TOPO_EXTRA_track = load gz latch supply noise thd
+TOPO_EXTRA_track = load swing_ac gz latch supply noise thd
 TOPO_MORE_track = topology-more-track
 TOPO_DEVICE_third = overcopy
 TOPO_COLLECT = $(PYTHON) -m ladcc.studies.collect
 TOPO_TABLES = summary_flat summary_emulated op cold hot current ports tia swing swing_x swing_nodes swing_m050 swing_m025 swing_p025 swing_p050 loop startup rows
 TOPO_TABLES_held = nodes battery common_gate top_mirror bottom_mirror
 TOPO_TABLES_third = nodes common_gate top_mirror bottom_mirror overcopy
-TOPO_TABLES_track = nodes top_mirror bottom_mirror tracking load gz latch supply noise thd junctions pb4 mc offset
+TOPO_TABLES_track = nodes top_mirror bottom_mirror tracking load swing_ac swing_load gz latch supply noise thd junctions pb4 mc offset
 
 # tables of one candidate, $* being its name
 TOPO_ALL = $(TOPO)/$*/all.txt
@@ -248,6 +249,8 @@ TOPO_overcopy = $(TOPO_ALL) --bench overcopy --corners tt,ss_cold,sf_cold,fs_hot
 TOPO_rows = $(TOPO)/$*/flat_op.txt $(TOPO)/$*/flat.txt --rows --title '$* rows of the specification and the study, kit resistor model'
 TOPO_tracking = $(TOPO_ALL) --bench track_detail --figures nd_z_mv_m050,t_z_mv_m050,z_m050_v,nd_z_mv_m025,pd_z_mv_p025,pd_z_mv_p050,u_z_mv_p050,z_p050_v --title '$* held drains against Z over the swing, kit resistor model (mV and V, bench track_detail)'
 TOPO_load = $(TOPO_ALL) --bench load --figures gain --title '$* Iz/Ix at 100 kHz with 800 and 1250 Ohm at Z (bench load)'
+TOPO_swing_ac = $(TOPO_ALL) --bench swing_ac --figures bw_m050_mhz,bw_m025_mhz,bw_p025_mhz,bw_p050_mhz,tbw_m050_mhz,tbw_m025_mhz,tbw_p025_mhz,tbw_p050_mhz --title '$* Iz/Ix bandwidth and transimpedance bandwidth with 0.5 pF at the four swing points (MHz, bench swing_ac)'
+TOPO_swing_load = $(TRACK)/load.txt --bench swing_load --figures full_ma,load_gain_min,load_gain_max,z_full_up_v --title '$* chord gains at the 1 Vpp currents of 800 and 1250 Ohm at Z, kit resistor model (bench swing_load)'
 TOPO_gz = $(TOPO_ALL) --bench gz --figures gz_m050_us,gz_m025_us,gz_zero_us,gz_p025_us,gz_p050_us,gz_min_us,gz_min_vz_v,rload_max_kohm --title '$* least large-signal conductance at Z over V(Z) of 0.25 to 1.25 V (uS, bench gz)'
 TOPO_latch = $(TOPO_ALL) --bench latch --figures apart_open_z_mv,apart_open_x_mv,apart_20k_z_mv,apart_20k_x_mv,settle_open_z_mv,settle_20k_z_mv --title '$* up and down sweeps of Ix and a 5 uA step, Z open and into 20 kOhm (mV, bench latch)'
 TOPO_supply = $(TOPO_ALL) --bench supply --figures idd_ma_nom,idd_ma_high,idd_ma_low,idd_ratio_high,idd_ratio_low,offset_step_high_mv,offset_step_low_mv --title '$* supply steps of 5 % (bench supply)'
@@ -255,7 +258,7 @@ TOPO_noise = $(TOPO_ALL) --bench noise --figures in_pa --title '$* X-port curren
 TOPO_thd = $(TOPO_ALL) --bench thd --figures thd_db,h2_db,h3_db,out_vpp --title '$* distortion at 4 MHz and 0.5 Vpp (bench thd)'
 TOPO_junctions = $(TRACK)/junctions.txt --bench current --figures gain,bw_mhz,peak_db --title '$* current gain with the drawn junction areas, kit resistor model (bench current)'
 TOPO_pb4 = $(TRACK)/pb4.txt --bench noise --figures in_pa --title '$* X-port current noise with the pb reference branch at its former 4 units (pA/rtHz, bench noise)'
-TOPO_mc = $(TRACK)/mc/spec/swing_mc --seed $(TRACK_SEED) --samples $(TRACK_SAMPLES) --corners tt,ff_hot,fs_hot --figures gain_min,chord_m050,chord_p050,iz_rest_ua,nd_z_mv,pd_z_mv --title '$* over $(TRACK_SAMPLES) mismatch samples, kit resistor model (bench swing_mc)'
+TOPO_mc = $(TRACK)/mc/spec/swing_mc --seed $(TRACK_SEED) --samples $(TRACK_SAMPLES) --corners $(TRACK_MC_CORNERS) --figures gain_min,chord_m050,chord_p050,iz_rest_ua,nd_z_mv,pd_z_mv --title '$* over $(TRACK_SAMPLES) mismatch samples, kit resistor model (bench swing_mc)'
 TOPO_offset = $(TRACK)/offset.txt --bench swing_offset --figures chord_m050,chord_m025,chord_p025,chord_p050,gain_min,gain_max,nd_z_mv,pd_z_mv --title '$* chord gains with 3 sigma of selector offset at the Z gates, kit resistor model (bench swing_offset)'
 
 define topo_run
@@ -306,6 +309,7 @@ TRACK_ARGS = -D candidate=track --at vy=0.8 --at rtc=1
 TRACK_SEED = 20261223
 TRACK_SAMPLES = 40
 TRACK_STEP = 0.01
+TRACK_MC_CORNERS = tt$(comma)ss_cold$(comma)sf_cold$(comma)ff_cold$(comma)ff_hot$(comma)fs_hot
 
 topology-more-track: venv
 	rm -rf $(TRACK)
@@ -315,7 +319,8 @@ topology-more-track: venv
 	sed -e '/^XNFEED /s/m=16 mult=16/m=4 mult=4/' -e '/^XPDIODE /s/m=16 mult=16/m=4 mult=4/' $(TOPO_DIR)/ccii_track.spice > $(TRACK)/pb4/ccii_track.spice
 	test $$(grep -c 'm=4 mult=4' $(TRACK)/pb4/ccii_track.spice) = $$(( $$(grep -c 'm=4 mult=4' $(TOPO_DIR)/ccii_track.spice) + 2 ))
 	$(call topo_run,noise $(TRACK_ARGS) -D folder=$(TRACK)/pb4 --out $(TRACK)/pb4/runs,$(TRACK)/pb4.txt)
-	$(call topo_run,swing_mc $(TRACK_ARGS) --corner tt$(comma)ff_hot$(comma)fs_hot --samples $(TRACK_SAMPLES) --seed $(TRACK_SEED) --out $(TRACK)/mc,$(TRACK)/mc.txt)
+	$(call topo_run,swing_load $(TRACK_ARGS) --at rload_ohm=800$(comma)1250 --out $(TRACK)/load,$(TRACK)/load.txt)
+	$(call topo_run,swing_mc $(TRACK_ARGS) --corner $(TRACK_MC_CORNERS) --samples $(TRACK_SAMPLES) --seed $(TRACK_SEED) --out $(TRACK)/mc,$(TRACK)/mc.txt)
 	$(PYTHON) -m ladcc.studies.gate_offset $(TOPO_DIR)/ccii_track.spice $(TRACK)/offset/ccii_track.spice --gate XSZ=offt --gate XTZ=offb
 	$(call topo_run,swing_offset $(TRACK_ARGS) -D folder=$(TRACK)/offset --corner ff_hot$(comma)fs_hot --at offt=0$(comma)$(TRACK_STEP) --at offb=0$(comma)$(TRACK_STEP) --out $(TRACK)/probe,$(TRACK)/probe.txt)
 	for corner in ff_hot fs_hot; do \

@@ -64,10 +64,11 @@ xamp Y X AO VDD VSS ibn1 amp
 {{ ccii_core("XPLOADN", "gn pb VDD VDD") }}
 {{ ccii_core("XNRETN", "pd nb VSS VSS") }}
 
-* floor and ceiling
+* floor, ceiling and the low limit of the bottom tracking
 {{ ccii_core("XRFA", "VDD fl VSS") }}
 {{ ccii_core("XRFB", "fl cl VSS") }}
-{{ ccii_core("XRFC", "cl VSS VSS") }}
+{{ ccii_core("XRFC", "cl lo VSS") }}
+{{ ccii_core("XRFD", "lo VSS VSS") }}
 
 * top selector, t = max(z, fl), vcp one replica vgs below. xsfeed copies the followers' current
 * from xsfd, so the diode xsd carries what the followers carry whatever the copy errors of nb and pb.
@@ -89,6 +90,11 @@ xamp Y X AO VDD VSS ibn1 amp
 {{ ccii_core("XTSINK", "u fdn VSS VSS") }}
 {{ ccii_core("XTR", "vcn vcn u VSS") }}
 {{ ccii_core("XTRFEED", "vcn pb VDD VDD") }}
+* u stops at lo, so that an overload at a high-ohmic load cannot pull pd and the battery's bd down
+* until the battery's bottom loop lets go, which latched with 20 kohm at z
+{{ ccii_core("XTL", "VDD lg u VSS") }}
+{{ ccii_core("XTLD", "lg lg lo VSS") }}
+{{ ccii_core("XTLFEED", "lg pb VDD VDD") }}
 
 * floating battery
 {{ ccii_core("XNREP", "nr AI m VSS") }}

@@ -27,10 +27,11 @@ XNCG gn vcn pd VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.7 m=12 mult=12
 XPLOADN gn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=12 mult=12
 XNRETN pd nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=12 mult=12
 
-* floor and ceiling
+* floor, ceiling and the low limit of the bottom tracking
 XRFA VDD fl VSS sky130_fd_pr__res_xhigh_po_1p41 l={12.8*rtc}
 XRFB fl cl VSS sky130_fd_pr__res_xhigh_po_1p41 l={24*rtc}
-XRFC cl VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l={11.2*rtc}
+XRFC cl lo VSS sky130_fd_pr__res_xhigh_po_1p41 l={6.4*rtc}
+XRFD lo VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l={4.8*rtc}
 
 * top selector, t = max(z, fl), vcp one replica vgs below. xsfeed copies the followers' current
 * from xsfd, so the diode xsd carries what the followers carry whatever the copy errors of nb and pb.
@@ -52,6 +53,11 @@ XTFD fdn fdn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 m=8 mult=8
 XTSINK u fdn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 m=10 mult=10
 XTR vcn vcn u VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.7 m=1
 XTRFEED vcn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=1
+* u stops at lo, so that an overload at a high-ohmic load cannot pull pd and the battery's bd down
+* until the battery's bottom loop lets go, which latched with 20 kohm at z
+XTL VDD lg u VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 m=2 mult=2
+XTLD lg lg lo VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 m=2 mult=2
+XTLFEED lg pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 m=1
 
 * floating battery, replicas at 3/8 of the x stage
 XNREP nr AI m VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.5 m=3 mult=3
