@@ -65,7 +65,7 @@ Every bench instantiates ``xdut x y z vdd 0 ccii rtc={rtc}``, takes its supply f
 
 Device names are not known to a fixed deck, so ``op`` and ``swing`` are command benches. ``python -m ladcc.studies.margins`` walks the netlist from ``ccii`` down to every kit MOS device, replaces each control line ``margins LABEL`` of the deck by prints of that device's vds and vdsat, runs ngspice on the deck with the run's header and netlist, and prints the figures. The kit's pfet reports vds and vdsat with the n-channel sign, so one formula serves both polarities. The four start-up devices of the reference (XMPULL1, XMPULL2, XMDETECT and XMSTART) are left out, as in the bias study, because they are not meant to be saturated. ``signoff sim`` shows at most 30 figures of a run, so every figure, each device's margin included, is also written to ``figures.txt`` in the run's folder as a line of bench ``op-all`` or ``swing-all``, which the tables read.
 
-``sweep_apart_ua`` is the largest difference of Iz between the DC sweep and the operating points at the five currents. It would show a second DC solution.
+``sweep_apart_ua`` is the largest difference of Iz between the DC sweep and the operating points at the five currents. signoff runs ngspice in its hsa mode, which solves every point of a DC sweep from scratch as it solves an operating point, so the figure can only show the solver landing on another root at one of the points. It cannot show a second state that the circuit reaches from a neighbouring point, which the transient ramps of ``latch`` look for.
 
 ``noise`` and ``thd`` are the sign-off decks with the candidate's rtc and Y at ``{vy}``. ``swing_mc`` and ``swing_offset`` probe the held drains nd and pd inside ``ccii_core``, so they run only on candidates that have both nets (``held`` and ``track``). They are meant for mismatch runs outside CI (``--samples N``). ``signoff sim`` then prints only the range and sigma of each figure, and each sample's figures stand in ``run.log`` of its folder ``CORNER_..._sample_SEED``. Sample K is run with seed K, or under ``--seed S`` with seed 10000 (S mod 100000) + K, so that ``--seed 20261223`` gives seeds 612230001 and up. ``python -m ladcc.studies.samples table`` reads those folders and gives the mean, sigma (n - 1), least and greatest of each figure with its sample.
 
