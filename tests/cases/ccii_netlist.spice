@@ -66,8 +66,8 @@ XNRETN pd nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=12 mult=12
 
 * floor, ceiling and the low limit of the bottom tracking
 XRFA VDD fl VSS sky130_fd_pr__res_xhigh_po_1p41 l=12.8
-XRFB fl cl VSS sky130_fd_pr__res_xhigh_po_1p41 l=24
-XRFC cl lo VSS sky130_fd_pr__res_xhigh_po_1p41 l=6.4
+XRFB fl cl VSS sky130_fd_pr__res_xhigh_po_1p41 l=22.4
+XRFC cl lo VSS sky130_fd_pr__res_xhigh_po_1p41 l=8
 XRFD lo VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l=4.8
 
 * top selector, t = max(z, fl), vcp one replica vgs below. xsfeed copies the followers' current

@@ -29,8 +29,8 @@ XNRETN pd nb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=12 mult=12
 
 * floor, ceiling and the low limit of the bottom tracking
 XRFA VDD fl VSS sky130_fd_pr__res_xhigh_po_1p41 l={12.8*rtc}
-XRFB fl cl VSS sky130_fd_pr__res_xhigh_po_1p41 l={24*rtc}
-XRFC cl lo VSS sky130_fd_pr__res_xhigh_po_1p41 l={6.4*rtc}
+XRFB fl cl VSS sky130_fd_pr__res_xhigh_po_1p41 l={22.4*rtc}
+XRFC cl lo VSS sky130_fd_pr__res_xhigh_po_1p41 l={8*rtc}
 XRFD lo VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l={4.8*rtc}
 
 * top selector, t = max(z, fl), vcp one replica vgs below. xsfeed copies the followers' current
