@@ -7,6 +7,8 @@ The plan changed after R2-1 to R2-3 and again after the bias runs. "Design revie
 
 The studies of step 4a and 4b then changed the plan again: the bias reference and the error amplifier were sized ("Bias reference", "Error amplifier"), and the topology study chose the held-drain candidate ("Conveyor topology study"). The changed plan was reviewed once more by a reviewer who had no part in it, given the statement of work, the locked specification, the plan, the three study documents and their netlists, and nothing else. It worked concrete cases in its own ngspice decks with the model sections of sign-off, reproduced the study's figures first, and stopped at five faults (R5-1 to R5-5).
 
+Step 5a built the Z-tracking hold that the plan gained after the topology study, whose review is the section "Fourth round" of "Design review of the architecture" (R6-1 to R6-5 below). The conveyor as built differs from the plan's description: the diode of each selector is fed by a copy of the followers' own current, the floor and ceiling sit at 1.1 and 0.4 V, a low limit bounds the bottom tracking, and the pb line's reference branch carries 16 units. So the changed plan was reviewed twice more by reviewers who had no part in it, each given only the statement of work and the changed plan with its netlists. Each worked concrete cases in its own ngspice decks at the worst corners and stopped at five faults or fewer: T-1 to T-5 on the first built point (ceiling 0.35 V, no low limit, pb branch at 4 units), and U-1 to U-4 on the point with the low limit and the pb branch at 16 units, still with the ceiling at 0.35 V.
+
 Build steps are those of "LADCC architecture", section "Build order". Open rows are named as in ``signoff/pending``.
 
 .. list-table::
@@ -148,8 +150,80 @@ Build steps are those of "LADCC architecture", section "Build order". Open rows 
      - THD at 4 MHz and 0.5 Vpp at Z is -37.7 dB at sf -40 C (HD2 1.2 %), -38.9 dB at ss -40 C and -39.4 dB at sf 85 C, against the -40 dB of the stretch row, and -41.2 dB at tt, in the reviewer's own decks.
      - low
      - The row is stretch. It stays listed, and the THD bench of step 4d measures it.
-     - Not built yet, step 4d (open row ``stretch:thd``).
+     - The ``thd`` bench of step 4d: on the Z-tracking conveyor's schematic -39.2 dB at sf -40 C and -39.8 dB at ss -40 C, -39.2 to -47.2 dB over the nine corners (open row ``stretch:thd``).
+   * - R6-1
+     - The selector's offset is the tracked mirror's copy error. The probe's selector devices were single 10/0.5 um fingers fed from differences of the nb and pb lines, so a 1 % line error became a 5 to 6 % imbalance, and sigma(nd - V(Z)) was about 9.3 mV and sigma(pd - V(Z)) 12.6 mV, about 1.9 % of chord gain per sigma at the hot corners.
+     - high
+     - Every selector device has 4 fingers at L = 1 um. The diode of each selector is fed by a copy of the followers' own current (XSFD to XSFEED, XTFD to XTSINK), so no difference of the nb and pb lines sets it, and each replica runs at its common-gate device's density. The common-centroid rows are for the layout of step 6, and the optimiser holds the chord gains with 3 sigma of selector offset at 0.96 in step 5b.
+     - ``make studies-topology``, tables ``track-mc`` and ``track-offset`` ("Conveyor topology study", candidate 4). Over 40 samples the sigma of nd - V(Z) is 3.2 to 3.8 mV and of pd - V(Z) 3.8 to 4.1 mV. With 3 sigma at the Z gates the least chord gain is 0.954 at ff 85 C and 0.951 at fs 85 C. Open for the optimiser (``unbuilt:optimiser``) and the layout (``unbuilt:layout``).
+   * - R6-2
+     - The probe point missed the optimiser's margins (least chord gain 0.954 against 0.96, 238 MHz at fs 85 C without junctions), ran no phase margin, start-up, mismatch, noise or THD, and held Iz/Ix at 100 kHz without margin.
+     - high
+     - The study runs every bench at nine corners with both resistor models, the bandwidth also with the drawn junction areas, and mismatch at six corners. The margins stay with the optimiser.
+     - ``make studies-topology``, candidate ``track``: least chord gain 0.960 (0.964 emulated), 230 MHz at fs 85 C (236 MHz with junction areas, table ``track-junctions``), phase margin 65.5 degrees, start-up 0.986 to 1.011, Iz/Ix 0.985 to 1.045 with 800 to 1250 Ohm (table ``track-load``), outside the optimiser's 0.96 to 1.04 at ss -40 C. Sign-off holds the locked rows on the conveyor's schematic. The margins are open for ``unbuilt:optimiser``.
+   * - R6-3
+     - Returning the hold current carries the pb line's own noise into Z through more units, about 19 pA/rtHz at X in all.
+     - medium
+     - The pb line's reference branch (XNFEED, XPDIODE) carries 16 units instead of 4. The bench check's hand noise sum counts the return sources and the pb line at the gain of its two copies at the mirror inputs (T-4).
+     - ``make studies-topology``, tables ``track-noise`` and ``track-pb4``: 14.0 to 17.6 pA/rtHz at 1 MHz, against 18.6 to 23.7 with the branch at 4 units. ``tests/test_benches.py`` compares the bench with the hand sum at tt (15.9 against 14.4 pA/rtHz). The stretch row stays open (``stretch:x_noise``).
+   * - R6-4
+     - A 2 % recheck cannot pass on figures near zero or on figures that no sign-off deck measures, and the CI table ran it at tt only.
+     - medium
+     - The recheck of step 5b takes 2 % of the larger of the value and 2 % of the row's limit, names the figures it compares and runs at nine corners.
+     - Not built yet, step 5b (``unbuilt:optimiser_recheck``).
+   * - R6-5
+     - The CI estimate gave 55 to 60 minutes once 17 or 18 cells and the recheck are in.
+     - medium
+     - Partly declined: the estimate, not the flow, was far off. The CI time is measured at the end of each build step on two cores.
+     - The README's section "CI time", measured on a clean clone of this step on two cores.
+   * - T-1
+     - Under mismatch the chord gain fails at the cold corners, which the plan's screen at ff and fs 85 C never runs: at sf -40 C the chord at -0.5 mA had a minimum of 0.948 over 40 samples, and at ss -40 C the one at +0.25 mA reached 1.046. At -40 C the mirror pairs dominate the spread, and the top mirror's narrowing raised their share.
+     - high
+     - The study runs ``swing_mc`` at ss, sf and ff -40 C as well. The mirrors' area and the centring of the nominal chord gain are for the optimiser, with the spread at the cold corners as a constraint.
+     - ``make studies-topology``, table ``track-mc``: sample 39 of 40 gives 0.946 at sf and ff -40 C and 0.950 at ss -40 C. Open for ``unbuilt:optimiser``, and named in the pending reason of ``ladcc:spec:swing_gain_min``.
+   * - T-2
+     - With 1.25 kOhm at Z and its 1 Vpp current of plus and minus 0.4 mA the nominal chord gain was 0.957 at sf -40 C, and 11 of 40 mismatch samples fell below 0.95. With 0.8 kOhm the chord at +0.25 mA was 1.035.
+     - medium
+     - The study's bench ``swing_load`` gives the chord gains at the 1 Vpp currents of 800 and 1250 Ohm. The locked row is defined with 1 kOhm. The rest over-copy that sets this case is for the optimiser.
+     - ``make studies-topology``, table ``track-swing_load``: 0.966 to 1.021 with 800 Ohm and 0.950 to 1.009 with 1250 Ohm (0.9495 at ff -40 C). Open, listed in the candidate's misses.
+   * - T-3
+     - Where the top mirror tracks, the path from Z to t and vcp rolls off at some tens of MHz: at -0.5 mA the Iz/Ix bandwidth was 27 MHz and the transimpedance bandwidth 26 MHz at fs 85 C, against 250 MHz at rest.
+     - medium
+     - The study's bench ``swing_ac`` gives both bandwidths at the four swing points. A faster selector and vcp line are for the sizing. No locked row is taken at the swing points.
+     - ``make studies-topology``, table ``track-swing_ac``: 27 and 26 MHz at fs 85 C and -0.5 mA, at least 289 and 110 MHz at +0.5 mA. Open for ``unbuilt:optimiser``.
+   * - T-4
+     - The returned hold currents no longer cancel at Z: the rest current at Z carries twice the difference of 12 nb and 12 pb units, and XNIN carries 7 to 13 % more than XPFOL. The pb line reaches Z through 24 units (XPLOADN and XPRETP), 57 to 59 % of the noise power with the branch at 4 units.
+     - low
+     - The pb branch at 16 units (R6-3). The bench check's noise sum counts XPRETP and XNRETN and the pb line at (gm(XPLOADN) + gm(XPRETP))/gm(XPDIODE). The rest current at Z is printed by ``swing_mc``. Filtering pb at the hold and return sources was not done.
+     - ``tests/test_benches.py`` (hand sum with eight direct devices) and table ``track-mc`` (sigma of the rest current 2.6 to 3.9 uA, means of -6.1 to 3.1 uA). Noise open (``stretch:x_noise``).
+   * - T-5
+     - XPCG leaves saturation over the positive half of the swing at every corner (-100 mV at tt at +0.5 mA, -340 mV at fs 85 C), and bd sits 48 to 69 mV below pd because XNBCG runs at four times XTR's density. No row fails.
+     - low
+     - Listed for the sizing, where XNBCG's density and the return units are parameters. The same bd drop took part in the latch that the low limit removed (below).
+     - ``make studies-topology``, table ``track-hot`` (margins at rest). The margins over the swing are not tabulated. Open for ``unbuilt:optimiser``.
+   * - U-1
+     - Over 30 samples the chord gain at -0.5 mA fell below 0.95 in 2 samples at ff -40 C (minimum 0.947, mean - 3 sigma 0.938) and at sf -40 C (0.944). The top mirror's copy ratio (sigma 1.04 %) carries most of it, the selector chain less (0.0009 of chord gain per mV at ff -40 C).
+     - medium
+     - As T-1. The optimiser gates mean - 3 sigma of the swing Monte Carlo at the four -40 C corners, and sizes the top mirror's area or raises the nominal least chord gain.
+     - Table ``track-mc`` (as T-1). Open for ``unbuilt:optimiser``.
+   * - U-2
+     - Iz/Ix with 0.8 kOhm at Z read 1.051 at ss -40 C with the resistor coefficient emulated (1.049 at sf -40 C), with the ceiling at 0.35 V.
+     - medium
+     - The ceiling went back to 0.4 V, which lowers the bottom mirror's rest over-copy. The emulated cold corners belong to each trial of the optimiser.
+     - ``make studies-topology``, table ``track-load``: at most 1.045 (ss -40 C, 800 Ohm, coefficient emulated). Sign-off holds ``current_gain_load`` on the schematic at 0.985 to 1.034.
+   * - U-3
+     - THD at 0.5 Vpp and 4 MHz is -39.3 dB at ss -40 C and -38.8 dB at sf -40 C, because the band between the ceiling and the floor is not tracked, and -36.8 to -39.3 dB at 1 Vpp. The bandwidth at -0.5 mA is 28 MHz at fs 85 C.
+     - low
+     - The THD row is stretch and stays listed with its figures. The bandwidth at the swing points is T-3.
+     - Tables ``track-thd`` and ``track-swing_ac``. Open (``stretch:thd``).
+   * - U-4
+     - The plan's text did not match the circuit: the divider taps read 1.106, 0.369 and 0.171 V at tt, XTL holds u at 0.115 to 0.156 V in overload, XPCG leaves saturation over the swing at seven corners, XPLOADN exceeds XNRETN by 5.9 to 12.8 uA because a pb unit is 17 % above an nb unit, and the supply current is 0.566 to 0.829 mA.
+     - low
+     - The study's text gives the measured taps and margins, and says that the return sources leave the rest current at Z to the difference of the two lines.
+     - "Conveyor topology study", candidate 4, sections "Floor, ceiling and low limit" and "Misses", tables ``track-nodes``, ``track-hot`` and ``track-mc``.
 
 The review of the changed plan found sound: the tracking of the held-drain replicas at rest (nd - nr within 1.6 mV, pd - bd within 19 mV), the battery loop (at least 75.8 degrees of phase margin with unity gain at 20 to 48 MHz at every corner, both resistor models and the five swing points, also with 1 kOhm and 0.5 pF at Z and 5 kOhm with 10 pF at X), the offset loop at node A (65.9 degrees at ff 85 C at rest, at least 58.4 degrees over the swing), a source of 2 to 5 kOhm and 2 to 10 pF at X (at least 55.2 degrees, with 1.1 dB of peaking at ff 85 C for 10 pF, above the 1 dB row that is defined with an ideal source), start-up from 22 forced nodes and from ramps of 0.1 to 100 us (0.993 to 1.006), the supply current (0.55 to 0.84 mA) and the bandwidths with an estimate of the missing junction areas (208 MHz and 152 MHz at fs 85 C).
+
+The reviews of the built Z-tracking hold found sound: no second state or latch in transients with overloads of plus and minus 0.1 and 1 mA into 1 kOhm, 20 kOhm and 1 GOhm at nine corners, and of 30 to 60 uA into 20 and 100 kOhm with 0.1 and 10 us ramps, each back within 0.01 mV (on the point with the low limit), and five sets of initial conditions settling to one state on the point without it. They also found sound the up and down sweeps of Ix over plus and minus 0.6 mA into 1 kOhm (within 57 nA), settling to 1 % within 19 ns after steps of 0.5 mA, start-up with both ramps and with Z open, the selector currents of about 10 uA per side, a hold-chain offset sigma of 3.5 to 4.9 mV against a hand estimate of 4.2 and 4.7 mV, the low limit's effect inside the specified swing (u moved by at most 4.3 mV, the chord gain by at most 0.0024), and the nominal locked rows at nine corners with both resistor models.
 
 The reviews found the rest of the plan sound. This includes the CCII+ sign convention of the mirrors, the gate-voltage table (reproduced within 10 mV), the offset scaling with area against the PDK mismatch coefficients and the noise estimate of 11 to 12 pA/rtHz. It also includes the 318 MHz load pole behind the 20 MHz transimpedance row, the loop polarity outside the amplifier's input range, the damped R-L impedance at X, the mismatch models of all three device types, the LVS and DRC faults, and the kT/C and MIM matching arithmetic of the SAR ADC.

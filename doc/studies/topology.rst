@@ -238,10 +238,12 @@ The generated file holds every table of the candidate (``diode-op``, ``diode-col
 
 .. include:: topology_third.rst
 
+.. include:: topology_track.rst
+
 Comparison and choice
 ---------------------
 
-The table gives the worst value of each figure over the nine corners for the three candidates, with the kit's resistor model first and the coefficient emulated in parentheses. Each value comes from the candidate's two summary tables in the generated file.
+The table gives the worst value of each figure over the nine corners for the four candidates, with the kit's resistor model first and the coefficient emulated in parentheses. Each value comes from the candidate's two summary tables in the generated file.
 
 .. list-table:: Worst figures over the nine corners (make studies-topology)
    :header-rows: 1
@@ -251,84 +253,101 @@ The table gives the worst value of each figure over the nine corners for the thr
      - diode
      - held
      - third
+     - track
    * - least device margin at rest
      - at least 50 mV
      - 1.2 (4.9) mV
      - -78.9 (-81.6) mV, XPCG and XPRCG at fs 85 C
      - -23.2 (-14.5) mV, XCGP at fs 85 C
+     - -178.9 (-173.8) mV, XPRCG at fs 85 C
    * - X-stage current over kx IB
      - 0.7 to 1.4
      - 0.656 (0.665) to 1.20 (1.16)
      - 0.960 (0.960) to 1.045 (1.047)
      - 0.944 (0.953) to 1.31 (1.29)
+     - 0.927 (0.925) to 0.965 (0.969)
    * - Iz/Ix at 100 kHz
      - 0.95 to 1.05
      - 0.975 (0.978) to 1.040 (1.070)
      - 0.974 (0.989) to 1.034 (1.022)
      - 1.016 (1.023) to 1.063 (1.059)
+     - 1.002 (0.999) to 1.024 (1.034)
    * - Iz/Ix bandwidth
      - at least 150 MHz (190 MHz on the schematic)
      - 458 (435) MHz
      - 240 (258) MHz
      - 171 (178) MHz
+     - 230 (253) MHz
    * - \|Vx/Ix\| at 1 MHz
      - at most 100 Ohm
      - 104.3 (100.3) Ohm
      - 82.9 (62.9) Ohm
      - 78.7 (60.6) Ohm
+     - 85.6 (65.0) Ohm
    * - transimpedance bandwidth
      - at least 20 MHz
      - 242 (232) MHz
      - 166 (173) MHz
      - 134 (138) MHz
+     - 149 (156) MHz
    * - supply current
      - at most 1.5 mA
      - 0.609 (0.686) mA
      - 0.838 (0.854) mA
      - 0.811 (0.873) mA
+     - 0.846 (0.874) mA
    * - least chord gain
      - at least 0.95
      - 0.717 (0.718)
      - 0.881 (0.887)
      - 0.937 (0.934)
+     - 0.960 (0.964)
    * - greatest chord gain
      - at most 1.05
      - 1.099 (1.090)
      - 1.027 (1.014)
      - 1.070 (1.067)
+     - 1.017 (1.021)
    * - \|Vx/Ix\| over the swing
      - at most 100 Ohm
      - 283.9 (286.3) Ohm
      - 71.0 (58.2) Ohm
      - 105.9 (112.9) Ohm
+     - 75.4 (62.4) Ohm
    * - phase margin of the offset loop
      - at least 55 degrees
      - 70.5 (70.1) degrees
      - 65.8 (65.5) degrees
      - 70.0 (69.9) degrees
+     - 65.8 (65.5) degrees
    * - start-up ratio, both ramps, both models
      - 0.95 to 1.05
      - 0.9992 to 1.001
      - 0.993 to 1.006
      - 0.998 to 1.002
+     - 0.986 to 1.011
 
-The held-drain candidate ``held`` is chosen. It is the only one that holds all six binding rows of the specification and the locked rows of the review (peaking, phase margin, start-up, the greatest chord gain and the X resistance over the swing) at every corner with both resistor models. It misses the least chord gain (0.881) and the top common-gate device's saturation at ff 85 C and fs 85 C, the second being the case that finding R3-2 allows to stand as a listed margin. The third candidate comes closest to the full swing (0.934), but it pays with Iz/Ix of 1.063 at sf 85 C, a greatest chord gain of 1.070 and 105.9 Ohm of X resistance over the swing at sf -40 C, which break a binding row and two locked rows. The diode-connected candidate misses the full swing by far and the X resistance at ss 85 C.
+Step 4b chose the held-drain candidate ``held``, as the first three columns show. It was the only one of the first three that holds all six binding rows of the specification and the locked rows of the review (peaking, phase margin, start-up, the greatest chord gain and the X resistance over the swing) at every corner with both resistor models. It misses the least chord gain (0.881) and the top common-gate device's saturation at ff 85 C and fs 85 C, the second being the case that finding R3-2 allows to stand as a listed margin. The third candidate comes closest to the full swing (0.934), but it pays with Iz/Ix of 1.063 at sf 85 C, a greatest chord gain of 1.070 and 105.9 Ohm of X resistance over the swing at sf -40 C, which break a binding row and two locked rows. The diode-connected candidate misses the full swing by far and the X resistance at ss 85 C.
 
 The third candidate's return of the hold current at the held node and its longer top mirror are the levers that lifted the -0.5 mA end from 0.881 to 0.934. They go to the sizing of step 5 as options of the chosen topology, where the optimiser can trade them against the bandwidth and the over-copy of the bottom mirror.
 
 A review of the changed plan, by a reviewer who had no part in it and was given only the statement of work, the specification, the plan and these studies, found five faults in the chosen candidate (R5-1 to R5-5 in "Design review"). None of them fails a row of the specification at its corners, but two of them narrow the margins that the sizing of step 5 must restore: the output resistance at Z is 9.6 to 16.5 kOhm, so Iz/Ix meets its row with the 1 kOhm load only because the mirrors' over-copy and the loss into Rz cancel, and the node-b follower runs out of headroom over the swing at sf -40 C.
 
-The chosen topology's starting point is the study's netlist, ``doc/studies/topology/ccii_held.spice``, with Vy = 0.8 V and kx = 8/3. The Jinja2 netlist of step 4c takes its sizing from it and simulates to the same operating point.
+Step 5a added candidate ``track``, the Z-tracking hold of the plan's fourth round, and it replaces ``held`` as the conveyor. It holds every binding row of the specification, every locked row of the reviews, Iz/Ix with 800 and 1250 Ohm at Z, and the full swing (least chord gain 0.960, 0.964 with the coefficient emulated) at every corner with both resistor models. What it gives up against ``held`` is listed in its section "Misses": the top common-gate device at ff and fs 85 C is further from saturation, XNCG is a few mV short at sf and ff 85 C, the bandwidth at -0.5 mA is 27 MHz at fs 85 C, and mismatch takes the least chord gain below 0.95 in one sample of 40 at three -40 C corners.
+
+The conveyor's netlist is the study's netlist ``doc/studies/topology/ccii_track.spice``, with Vy = 0.8 V and kx = 8/3. The Jinja2 template and ``ladcc/ccii/sizing.json`` carry it, and ``tests/test_netlist.py`` holds every device line of the rendered ``ccii_core`` (nodes, model, W, L, finger count and resistor length) equal to the study's.
 
 Full swing
 ----------
 
-No candidate reaches a chord gain of 0.95 at Ix = -0.5 mA at every corner, so the row ``ladcc:spec:swing_gain_min`` stays open with the best figure of the chosen candidate, 0.881 at sf -40 C. This study is the first of the three recorded attempts that an out-of-reach row needs. The figures that name the cause are those of candidate ``held``, section "Misses": at tt the top mirror's output carries 154.9 uA at rest against 134.9 uA in its input (744.7 mV of Vds against 373.5 mV), and at -0.5 mA 524.8 uA against 551.6 uA (293.6 mV against 382.5 mV), which takes 0.094 off the chord gain. The cold corners lose a further few percent in the bottom mirror at +0.5 mA and -0.25 mA. Candidate ``third`` shows that returning the hold current and a 1 um top mirror recover most of the loss (0.934 at fs 85 C), at the cost of the rows named above.
+None of the first three candidates reaches a chord gain of 0.95 at Ix = -0.5 mA at every corner. That study was the first of the three recorded attempts that an out-of-reach row needs, with the best figure of the chosen candidate, 0.881 at sf -40 C. The figures that name the cause are those of candidate ``held``, section "Misses": at tt the top mirror's output carries 154.9 uA at rest against 134.9 uA in its input (744.7 mV of Vds against 373.5 mV), and at -0.5 mA 524.8 uA against 551.6 uA (293.6 mV against 382.5 mV), which takes 0.094 off the chord gain. The cold corners lose a further few percent in the bottom mirror at +0.5 mA and -0.25 mA. Candidate ``third`` shows that returning the hold current and a 1 um top mirror recover most of the loss (0.934 at fs 85 C), at the cost of the rows named above.
 
-.. list-table:: Attempt 1 at the full swing (make studies-topology)
+Attempt 2 is candidate ``track``. It holds the row at every corner with both resistor models, 0.960 at ff -40 C at worst, because the mirror that carries the large current now copies at equal Vds. The rest over-copy is what is left of the loss. ``ladcc:spec:swing_gain_min`` stays open only because the layout is not drawn, and its schematic item has left ``signoff/pending``.
+
+.. list-table:: Attempts at the full swing (make studies-topology)
    :header-rows: 1
 
-   * - Candidate
+   * - Candidate (attempt 1 unless named)
      - Least chord gain, kit model (emulated)
      - Cause at the worst corner
    * - diode
@@ -340,6 +359,9 @@ No candidate reaches a chord gain of 0.95 at Ix = -0.5 mA at every corner, so th
    * - third
      - 0.937 (0.934), fs 85 C
      - over-copy of the 1 um top mirror at rest, about 10 % at 0.56 uA/um
+   * - track (attempt 2)
+     - 0.960 (0.964), ff -40 C, met
+     - over-copy of the top mirror at rest, 11 to 18 uA with its input at about 0.4 V of Vds
 
 Findings of the design review
 -----------------------------
@@ -377,7 +399,9 @@ Runs
 
 ``signoff sim doc/studies/topology/topology.toml current ports tia swing loop startup --schematic -j 4 -D candidate=NAME --at vy=VY --at rtc=1 --out build/studies/topology/NAME/flat``
 
-and the same two once per corner with ``--corner CORNER --at rtc=FACTOR`` and the folders ``emulated_op_CORNER`` and ``emulated_CORNER``. The op bench runs in its own call because only its deck reads kx. A candidate's own detail bench (``TOPO_DETAIL_NAME`` in the Makefile) joins the second call with the kit's resistor model only, and ``overcopy`` (``TOPO_DEVICE_third``) runs once at the nine corners without ``--at``, because its deck holds no conveyor. It then writes ``doc/studies/topology_tables.rst`` with ``python -m ladcc.studies.collect``. The first line of that file names the commit of the run, and each table names its command. The row table of each candidate comes from the runs with the kit's resistor model. The target fails when a run gives no figures, and takes about one minute per candidate on four cores.
+and the same two once per corner with ``--corner CORNER --at rtc=FACTOR`` and the folders ``emulated_op_CORNER`` and ``emulated_CORNER``. The op bench runs in its own call because only its deck reads kx. A candidate's own detail bench (``TOPO_DETAIL_NAME`` in the Makefile) joins the second call with the kit's resistor model only, and ``overcopy`` (``TOPO_DEVICE_third``) runs once at the nine corners without ``--at``, because its deck holds no conveyor. Benches that a candidate alone runs with both resistor models (``TOPO_EXTRA_NAME``, for ``track`` the benches ``load``, ``swing_ac``, ``gz``, ``latch``, ``supply``, ``noise`` and ``thd``) join both calls. ``make topology-more-track`` then runs the candidate's further runs with the kit's model into ``build/studies/topology/track/more/``: ``current`` and ``tia`` on the copy with junction areas, ``noise`` on a copy with the pb branch at 4 units, ``swing_load`` at 800 and 1250 Ohm, ``swing_mc`` over 40 samples with seed 20261223 at six corners, the probe of ``swing_offset`` at 10 mV, and ``swing_offset`` at the gate offsets that ``python -m ladcc.studies.samples offsets`` derives from the samples.
+
+It then writes ``doc/studies/topology_tables.rst`` with ``python -m ladcc.studies.collect`` (and ``python -m ladcc.studies.samples table`` for the mismatch table). The first line of that file names the commit of the run, and each table names its command. The row table of each candidate comes from the runs with the kit's resistor model. The target fails when a run gives no figures. ``TOPO_JOBS`` (4 unless set) is the number of cores of each ``signoff sim``. With ``TOPO_JOBS=6`` the whole of ``make studies`` took 21.6 minutes from a clean clone of commit 3ba8853, most of it the candidate ``track``.
 
 Generated tables
 ----------------

@@ -130,7 +130,7 @@ The 1 Vpp full scale sets the output swing of the transimpedance stage to Z from
 
 ## Conveyor
 
-The conveyor is the held-drain class-AB CCII+ that the topology study chose ("Conveyor topology study", section "Candidate 2: held-drain mirror inputs"). A native NMOS follower and a PMOS follower drive X from node A and node B, a floating battery of replicas sets their quiescent current, and the follower drain currents enter two 1:1 mirrors whose inputs are held by flipped voltage followers and whose outputs join at Z. An NMOS-input error amplifier compares X with Y and drives node A. The threshold-referenced reference `bias_tr` and its start-up branch sit inside the cell, so the conveyor has no bias pin. Y is held at 0.8 V.
+The conveyor is the Z-tracking class-AB CCII+ of the topology study ("Conveyor topology study", section "Candidate 4: Z-tracking hold"). A native NMOS follower and a PMOS follower drive X from node A and node B, a floating battery of replicas sets their quiescent current, and the follower drain currents enter two 1:1 mirrors whose outputs join at Z. Each mirror input is held by a flipped voltage follower, and the held voltage follows Z beyond a floor of 1.1 V (top mirror) and a ceiling of 0.35 V (bottom mirror), so the mirror that carries the large current sees the same Vds at input and output. An NMOS-input error amplifier compares X with Y and drives node A. The threshold-referenced reference `bias_tr` and its start-up branch sit inside the cell, so the conveyor has no bias pin. Y is held at 0.8 V.
 
 | Port | Direction | DC level | Function |
 |---|---|---|---|
@@ -144,12 +144,12 @@ The currents Ix and Iz are taken positive into the port.
 
 ### Netlist
 
-`make netlists` runs `python -m ladcc.ccii.netlist build/netlist/ccii.spice`, which renders the Jinja2 template `ladcc/ccii/ccii.spice.j2` with the sizing file `ladcc/ccii/sizing.json`. The template holds the connectivity. The sizing file holds the device, W, L and finger count of every transistor, the width and length of every resistor and the size and unit count of every MIM capacitor, and its `source` entry says where the values come from. The values are the topology study's held-drain point until the optimiser of step 5 writes the file, and the layout of step 6 will be drawn from the same file.
+`make netlists` runs `python -m ladcc.ccii.netlist build/netlist/ccii.spice`, which renders the Jinja2 template `ladcc/ccii/ccii.spice.j2` with the sizing file `ladcc/ccii/sizing.json`. The template holds the connectivity. The sizing file holds the device, W, L and finger count of every transistor, the width and length of every resistor and the size and unit count of every MIM capacitor, and its `source` entry says where the values come from. The values are the topology study's Z-tracking point until the optimiser of step 5 writes the file, and the layout of step 6 will be drawn from the same file.
 
 | Subcircuit | Ports | Contents |
 |---|---|---|
 | `ccii` | X Y Z VDD VSS | `ccii_core` with AO and AI joined as node A |
-| `ccii_core` | X Y Z VDD VSS AO AI | X stage, battery, held-drain mirrors, bias copies, `bias_tr` and `amp` |
+| `ccii_core` | X Y Z VDD VSS AO AI | X stage, battery, held-drain mirrors with their Z-tracking selectors, bias copies, `bias_tr` and `amp` |
 | `bias_tr` | VDD VSS IBN1 IBN2 | threshold-referenced reference with its start-up branch |
 | `amp` | INP INN OUT VDD VSS IBIAS | error amplifier, with its pole capacitor on OUT |
 
