@@ -125,10 +125,10 @@ def test_benches_agree_at_tt(capsys):
 
 # noise and step figures of the z-tracking netlist at tt
 DEVICES = {
-    "xpin_ms": 1.1329, "xpout_ms": 1.2505, "xnin_ms": 1.7989, "xnout_ms": 1.9214, "xnloadp_ms": 0.80796,
-    "xploadn_ms": 0.50377, "xpretp_ms": 0.46301, "xnretn_ms": 0.67452, "xnfeed_ms": 1.0798, "xpdiode_ms": 0.63567,
+    "xpin_ms": 1.1613, "xpout_ms": 1.2823, "xnin_ms": 1.8327, "xnout_ms": 1.9336, "xnloadp_ms": 0.80735,
+    "xploadn_ms": 0.50375, "xpretp_ms": 0.46246, "xnretn_ms": 0.69009, "xnfeed_ms": 1.0798, "xpdiode_ms": 0.63567,
 }
-NOISE = dict(DEVICES, in_pa=15.891, rise_first_ns=1.3819, cz_ff=248.97)
+NOISE = dict(DEVICES, in_pa=15.959, rise_first_ns=1.4186, cz_ff=248.78)
 LOAD = (1001.6, 0.5e-12)
 
 
@@ -140,16 +140,16 @@ def noise_and_step_failures(figures):
 
 def test_noise_sum_by_hand():
     # 4kT gm at 300.15 K for the eight direct devices, the pb line's two at the gain of its two copies
-    direct = 1.1329 + 1.2505 + 1.7989 + 1.9214 + 0.80796 + 0.50377 + 0.46301 + 0.67452
-    line = (1.0798 + 0.63567) * ((0.50377 + 0.46301) / 0.63567) ** 2
+    direct = 1.1613 + 1.2823 + 1.8327 + 1.9336 + 0.80735 + 0.50375 + 0.46246 + 0.69009
+    line = (1.0798 + 0.63567) * ((0.50375 + 0.46246) / 0.63567) ** 2
     hand = math.sqrt(4 * 1.380649e-23 * 300.15 * (direct + line) * 1e-3) * 1e12
     assert benches.noise_sum(NOISE, 27) == pytest.approx(hand, rel=1e-12)
-    assert hand == pytest.approx(14.41, abs=0.01)
+    assert hand == pytest.approx(14.47, abs=0.01)
 
 
 def test_rise_by_hand():
     rise = benches.compare_noise_and_step(NOISE, 27, *LOAD)[1]
-    assert rise.reference == pytest.approx(2.2 * 1001.6 * 748.97e-15 * 1e9, rel=1e-12)
+    assert rise.reference == pytest.approx(2.2 * 1001.6 * 748.78e-15 * 1e9, rel=1e-12)
 
 
 def test_noise_and_step_agree_at_tt():
@@ -181,7 +181,7 @@ def test_rise_share_just_inside_and_past(sign, step, passes):
 
 def test_step_without_its_load_capacitor_fails():
     # the same load without 0.5 pF rises in about 2.2 x 1 kOhm x 249 fF
-    assert noise_and_step_failures(dict(NOISE, rise_first_ns=2.2 * 1001.6 * 248.97e-15 * 1e9)) == ["rise"]
+    assert noise_and_step_failures(dict(NOISE, rise_first_ns=2.2 * 1001.6 * 248.78e-15 * 1e9)) == ["rise"]
 
 
 def test_step_read_on_the_other_edge_fails():

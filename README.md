@@ -157,7 +157,7 @@ The netlist holds only kit devices. Every kit device of more than one finger get
 
 The renderer writes nothing and exits with 1 when the sizing file has a missing or unused entry, a value that is not a number, a W below the device's minimum, an L outside the device's model bins, a size off the 5 nm grid, a resistor width that Magic does not extract, or an unknown device. The bins are those of `ladcc/tech.py`: 0.15 to 20 um for nfet_01v8_lvt, 0.35 to 20 um for pfet_01v8_lvt and 0.5 to 0.9 um for nfet_03v3_nvt. `tests/test_netlist.py` renders `tests/cases/ccii_sizing.json` and compares the result with `tests/cases/ccii_netlist.spice`.
 
-The rendered netlist has the device lines of the study's netlists, and it simulates to the same operating point. At each of the nine corners the X-stage current and the supply current agree with the study's netlist in every printed digit (99.146 uA and 0.66212 mA at tt).
+The rendered netlist has the device lines of the study's netlist `doc/studies/topology/ccii_track.spice`, and `tests/test_netlist.py` holds every device line of `ccii_core` (nodes, model, W, L, finger count and resistor length) equal to the study's. The supply current of sign-off's `dc` bench and of the study's `supply` bench agree at every corner within the printed digits (0.6806 mA at tt).
 
 ### Benches
 
@@ -191,82 +191,85 @@ Every bench deck sets `.option gminsteps=0`, so ngspice finds the operating poin
 
 `python -m ladcc.checks.benches` checks the sense and scale of four figures that no other check computes: `rx_ohm`, `pm_deg`, `in_pa` and the rise time of the `step` bench. It runs the `ports`, `loop`, `noise` and `step` benches with `signoff sim --schematic` at one corner, and four decks of its own in `ladcc/checks/decks/`. The first reads the X-stage followers at the operating point of the `ports` bench, and the second breaks the loop at node A of `ccii_core` with Middlebrook's voltage and current injections. The third reads the capacitance at Z with the step bench's load cell, and the fourth reads gm of the devices whose noise reaches Z.
 
-The hand value of Vx/Ix is R0/(1 + T), with T at 1 MHz from the `loop` bench and R0 = 1/(gm_n + gmb_n + gds_n + gm_p + gds_p), which is the whole conductance at X. The plan's 1/(gm_n + gm_p) leaves out the native follower's body and both output conductances and reads 16 % high at tt (342 against 295 Ohm).
+The hand value of Vx/Ix is R0/(1 + T), with T at 1 MHz from the `loop` bench and R0 = 1/(gm_n + gmb_n + gds_n + gm_p + gds_p), which is the whole conductance at X. The plan's 1/(gm_n + gm_p) leaves out the native follower's body and both output conductances and reads 16 % high at tt (356 against 306 Ohm).
 
-The hand noise is the root-sum-square of 4kT gamma gm over the four mirror devices, the two sources held in the mirror inputs (`XNLOADP` and `XPLOADN`), and the feed and diode of the pb line (`XNFEED` and `XPDIODE`), which reach Z through the gain gm(`XPLOADN`)/gm(`XPDIODE`), 3.16 at tt. The followers' noise moves both halves of the X stage alike when X is driven by a current source, so it cancels at Z, and so does that of the nb line, which feeds both mirror inputs. Gamma is 1. The long-channel value of 2/3 gives 12.2 pA/rtHz at tt, 0.72 of the bench, because the kit's noise model gives these devices an effective gamma of 1.2 to 1.6 for NMOS and 0.7 to 0.9 for PMOS at tt (each device's channel noise in the `.noise` run over 4kT gm). Gamma of 1 was chosen after that comparison. With it, a bench figure twice or half its true value falls outside the limit of a factor of 1.5.
+The hand noise is the root-sum-square of 4kT gamma gm over the four mirror devices, the two hold sources (`XNLOADP` and `XPLOADN`) and the two return sources (`XPRETP` and `XNRETN`) at the mirror inputs, and the feed and diode of the pb line (`XNFEED` and `XPDIODE`), which reach Z through the gain (gm(`XPLOADN`) + gm(`XPRETP`))/gm(`XPDIODE`), 1.52 at tt. The followers' noise moves both halves of the X stage alike when X is driven by a current source, so it cancels at Z, and so does that of the nb line, whose copies at the two mirror inputs are matched by copies of pb. The selectors' own noise is left out. Gamma is 1. The long-channel value of 2/3 gives 11.8 pA/rtHz at tt, 0.74 of the bench, because the kit's noise model gives these devices an effective gamma of 1.2 to 1.6 for NMOS and 0.7 to 0.9 for PMOS at tt (each device's channel noise in the `.noise` run over 4kT gm, seen on the held-drain conveyor). Gamma of 1 was chosen after that comparison. With it, a bench figure twice or half its true value falls outside the limit of a factor of 1.5.
 
-The hand rise time is 2.2 R C, with R of `res_load1k` from the kit's model equations at the corner, and C the 0.5 pF of the bench plus the capacitance at Z of the conveyor and the load cell, read from Im(Y)/omega at 10 MHz. The edge compared is the first one, into X from rest, where the bottom mirror carries the step. The edge out of X rises in 2.25 ns at tt and falls outside the 30 %, as does the step without its 0.5 pF.
+The hand rise time is 2.2 R C, with R of `res_load1k` from the kit's model equations at the corner, and C the 0.5 pF of the bench plus the capacitance at Z of the conveyor and the load cell, read from Im(Y)/omega at 10 MHz. The edge compared is the first one, into X from rest, where the bottom mirror carries the step. The edge out of X rises in about 2.35 ns at tt and falls outside the 30 %, as does the step without its 0.5 pF.
+
+The figures below are those that `python -m ladcc.checks.benches` printed for the netlist of commit dbcee82.
 
 | Comparison | Limit | tt |
 |---|---|---|
-| `rx_ohm` against \|R0/(1 + T)\| | 10 % | 43.76 against 43.60 Ohm |
+| `rx_ohm` against \|R0/(1 + T)\| | 10 % | 45.62 against 45.32 Ohm |
 | `rx_deg` against the phase of R0/(1 + T) | 10 deg | 79.4 against 79.1 deg |
-| \|T\| at 1 MHz against the probe | 10 % | 6.653 against 6.765 |
+| \|T\| at 1 MHz against the probe | 10 % | 6.633 against 6.744 |
 | phase of T at 1 MHz against the probe | 5 deg | -87.6 against -87.7 deg |
-| `pm_deg` against the probe | 3 deg | 68.28 against 68.36 deg |
-| `ugf_mhz` against the probe | 10 % | 5.77 against 5.84 MHz |
-| `in_pa` against the channel noise sum | a factor of 1.5 | 16.84 against 15.12 pA/rtHz |
-| `rise_first_ns` against 2.2 R C at Z | 30 % | 1.246 against 1.328 ns (1001.6 Ohm, 0.5 pF and 102.9 fF) |
+| `pm_deg` against the probe | 3 deg | 68.33 against 68.41 deg |
+| `ugf_mhz` against the probe | 10 % | 5.76 against 5.83 MHz |
+| `in_pa` against the channel noise sum | a factor of 1.5 | 15.96 against 14.47 pA/rtHz |
+| `rise_first_ns` against 2.2 R C at Z | 30 % | 1.419 against 1.650 ns (1001.6 Ohm, 0.5 pF and 248.8 fF) |
 
 A factor of 2 in either magnitude fails its comparison. The real part of Vx/Ix, about a fifth of the magnitude at tt, fails the first two. A current taken out of X turns `rx_deg` by 180 degrees, and a loop of the wrong sign turns the phase of T and `pm_deg`. The check exits with 1 on a mismatch and with 2 when a run fails or a figure is missing. pytest runs it at tt.
 
 ### Results on the schematic
 
-Until the layout of step 6 exists, sign-off holds every row on the schematic as its `ROW/schematic` item. Each `ROW` item fails with "ccii has no layout yet" and stays on the open list through its locked row. The table comes from `build/signoff/ladcc/spec/table.md` of `.ci/run` (signoff 1.6c) in a clean clone of commit "Offset Monte Carlo report from make mc over 300 samples" (b712c61). The worst corner is the one nearest the limit, and for a row without a limit the greatest value.
+Until the layout of step 6 exists, sign-off holds every row on the schematic as its `ROW/schematic` item. Each `ROW` item fails with "ccii has no layout yet" and stays on the open list through its locked row. The table comes from `build/signoff/ladcc/spec/table.md` of `.ci/run` (signoff 1.6c) in a clean clone of commit dbcee82. The worst corner is the one nearest the limit, and for a row without a limit the greatest value.
 
 | Row | Limit | Worst | Corner | Nine corners | Status |
 |---|---|---|---|---|---|
-| `current_gain` | 0.95 to 1.05 | 1.034 | `fs_hot` | 0.974 to 1.034 | met |
-| `current_bandwidth` | at least 150 MHz | 239.8 MHz | `fs_hot` | 239.8 to 500.0 MHz | met |
-| `x_resistance` | at most 100 Ohm | 82.9 Ohm | `ss_hot` | 20.2 to 82.9 Ohm | met |
-| `offset_sigma` | at most 5 mV | 1.66 mV | `tt`, 40 samples | | met |
-| `tia_bandwidth` | at least 20 MHz | 166.3 MHz | `fs_hot` | 166.3 to 257.2 MHz | met |
-| `supply_current` | at most 1.5 mA | 0.820 mA | `ff_cold` | 0.551 to 0.820 mA | met |
-| `swing_gain_min` | at least 0.95 | 0.881 | `sf_cold` | 0.881 to 0.930 | missed, open |
-| `swing_gain_max` | at most 1.05 | 1.027 | `fs_hot` | 0.976 to 1.027 | met |
-| `swing_x_resistance` | at most 100 Ohm | 71.0 Ohm | `ss_hot` | 22.0 to 71.0 Ohm | met |
-| `current_peaking` | at most 1 dB | 0.016 dB | `fs_cold` | 0.006 to 0.016 dB | met |
-| `phase_margin` | at least 55 deg | 65.8 deg | `ff_hot` | 65.8 to 71.7 deg | met |
-| `startup` | 0.95 to 1.05 | 1.006 | `ff_cold`, 0.1 us ramp | 0.995 to 1.006 (both ramps) | met |
-| `thd` (stretch) | at most -40 dB | -37.7 dB | `sf_cold` | -46.8 to -37.7 dB | missed at `ss_cold`, `sf_cold` and `sf_hot` |
-| `x_noise` (stretch) | at most 10 pA/rtHz | 18.5 pA/rtHz | `ff_hot` | 15.0 to 18.5 pA/rtHz | missed |
+| `current_gain` | 0.95 to 1.05 | 1.024 | `ss_hot` | 1.002 to 1.024 | met |
+| `current_bandwidth` | at least 150 MHz | 230.2 MHz | `fs_hot` | 230.2 to 451.7 MHz | met |
+| `x_resistance` | at most 100 Ohm | 85.6 Ohm | `ss_hot` | 21.3 to 85.6 Ohm | met |
+| `offset_sigma` | at most 5 mV | 1.67 mV | `tt`, 40 samples | | met |
+| `tia_bandwidth` | at least 20 MHz | 148.7 MHz | `fs_hot` | 148.7 to 251.4 MHz | met |
+| `supply_current` | at most 1.5 mA | 0.837 mA | `ff_cold` | 0.570 to 0.837 mA | met |
+| `swing_gain_min` | at least 0.95 | 0.960 | `ff_cold` | 0.960 to 0.975 | met |
+| `swing_gain_max` | at most 1.05 | 1.017 | `ss_cold` | 1.004 to 1.017 | met |
+| `swing_x_resistance` | at most 100 Ohm | 75.4 Ohm | `ss_hot` | 25.0 to 75.4 Ohm | met |
+| `current_peaking` | at most 1 dB | 0.083 dB | `ss_cold` | 0.000 to 0.083 dB | met |
+| `phase_margin` | at least 55 deg | 65.8 deg | `ff_hot` | 65.8 to 71.5 deg | met |
+| `startup` | 0.95 to 1.05 | 0.986 | `fs_cold`, 0.1 us ramp | 0.986 to 1.011 (both ramps) | met |
+| `current_gain_load` | 0.95 to 1.05 | 1.034 | `ss_cold`, 800 Ohm | 0.985 to 1.034 (800 and 1250 Ohm) | met |
+| `thd` (stretch) | at most -40 dB | -39.2 dB | `sf_cold` | -47.2 to -39.2 dB | missed at `ss_cold` and `sf_cold` |
+| `x_noise` (stretch) | at most 10 pA/rtHz | 17.6 pA/rtHz | `ff_hot` | 14.0 to 17.6 pA/rtHz | missed |
 | `area` (stretch) | at most 10000 um2 | | | | not measured, no layout |
 | `voltage_gain` | none | | | 0.974 to 0.978 | printed |
-| `voltage_bandwidth` | none | | | 4.29 to 10.34 MHz | printed |
-| `step_rise`, 0.25 mA | none | 3.27 ns | `ss_hot` | 1.52 to 3.27 ns | printed |
-| `step_rise`, 0.5 mA | none | 5.57 ns | `ss_hot` | 3.11 to 5.57 ns | printed |
-| `step_settle`, 0.25 mA | none | 8.84 ns | `fs_hot` | 3.78 to 8.84 ns | printed |
-| `step_settle`, 0.5 mA | none | 12.94 ns | `ss_hot` | 6.33 to 12.94 ns | printed |
-| `step_overshoot`, 0.25 mA | none | 16.6 % | `sf_hot` | 0.02 to 16.6 % | printed |
-| `step_overshoot`, 0.5 mA | none | 13.8 % | `ff_cold` | 7.1 to 13.8 % | printed |
+| `voltage_bandwidth` | none | | | 4.23 to 10.27 MHz | printed |
+| `step_rise`, 0.25 mA | none | 3.30 ns | `ss_hot` | 1.58 to 3.30 ns | printed |
+| `step_rise`, 0.5 mA | none | 6.96 ns | `ss_hot` | 3.12 to 6.96 ns | printed |
+| `step_settle`, 0.25 mA | none | 14.8 ns | `fs_hot` | 4.42 to 14.8 ns | printed |
+| `step_settle`, 0.5 mA | none | 19.5 ns | `fs_hot` | 7.55 to 19.5 ns | printed |
+| `step_overshoot`, 0.25 mA | none | 18.8 % | `sf_hot` | 0.00 to 18.8 % | printed |
+| `step_overshoot`, 0.5 mA | none | 14.2 % | `ff_cold` | 4.0 to 14.2 % | printed |
 
-In `signoff run` the `step` bench loads Z with the extracted `res_load1k`, 1020.8 Ohm at tt with its wiring against 1001.6 Ohm for the schematic, so its figures differ from those of `signoff sim --schematic` by about 1 %.
+The step rows' ranges come from the run below with the schematic load. In `signoff run` the `step` bench loads Z with the extracted `res_load1k`, 1020.8 Ohm at tt with its wiring against 1001.6 Ohm for the schematic, so its figures differ by about 1 %.
 
-The figures that no row holds are below, from `signoff sim signoff/ladcc.toml` with all eleven benches, `--schematic -j 6`, at commit b712c61. The offset is that of the nominal devices, without mismatch.
+The figures that no row holds are below, from `signoff sim signoff/ladcc.toml` with all twelve benches, `--schematic -j 6`, on the netlist of commit dbcee82. The offset is that of the nominal devices, without mismatch.
 
 | Bench | Figure | Nine corners | Worst corner |
 |---|---|---|---|
-| `dc` | `offset_mv`, without mismatch | -3.80 to 4.03 mV | `ff_hot` |
-| `current` | `phase_deg` at 100 kHz | -0.038 to -0.020 deg | `fs_hot` |
-| `ports` | `rx_deg` | 77.7 to 80.3 deg | |
-| `ports` | `ry_kohm` | 4945 to 5361 kOhm | `ss_cold` |
-| `ports` | `rz_kohm` | 9.6 to 16.5 kOhm | `ff_cold` |
-| `tia` | `zt_kohm` at 100 kHz | 0.974 to 1.034 kOhm | |
-| `loop` | `ugf_mhz` | 4.13 to 8.41 MHz | `ss_hot` |
+| `dc` | `offset_mv`, without mismatch | -3.57 to 3.95 mV | `ff_hot` |
+| `current` | `phase_deg` at 100 kHz | -0.047 to -0.026 deg | `fs_hot` |
+| `ports` | `rx_deg` | 77.7 to 80.1 deg | |
+| `ports` | `ry_kohm` | 4953 to 5356 kOhm | `ss_cold` |
+| `ports` | `rz_kohm` | 13.2 to 22.6 kOhm | `ff_cold` |
+| `tia` | `zt_kohm` at 100 kHz | 1.002 to 1.024 kOhm | |
+| `loop` | `ugf_mhz` | 4.11 to 8.42 MHz | `ss_hot` |
 | `loop` | `crossings` | 1 at every corner | |
-| `swing` | \|Iz/Ix\| at 100 kHz at -0.5 / -0.25 mA | 0.554 to 0.722 / 0.891 to 1.004 | `fs_hot` / `sf_cold` |
-| `swing` | \|Iz/Ix\| at 100 kHz at 0.25 / 0.5 mA | 0.954 to 0.998 / 0.772 to 0.826 | `ss_cold` / `ss_hot` |
-| `swing` | change of Vx - Vy at -0.5 / 0.5 mA | -2.43 to -1.40 / 1.95 to 4.88 mV | `sf_hot` |
-| `thd` | `h2_db` / `h3_db` | -50.0 to -38.4 / -50.7 to -45.5 dB | `sf_cold` / `ss_hot` |
-| `thd` | `out_vpp` | 0.482 to 0.513 V | |
-| `noise` | `in_pa` | 15.0 to 18.5 pA/rtHz | `ff_hot` |
-| `step` | `rise_first_ns`, 0.25 / 0.5 mA | 1.13 to 1.89 / 1.14 to 2.14 ns | `fs_hot` / `ss_hot` |
+| `swing` | \|Iz/Ix\| at 100 kHz at -0.5 / -0.25 mA | 0.872 to 0.934 / 0.939 to 0.970 | `fs_hot` / `sf_cold` |
+| `swing` | \|Iz/Ix\| at 100 kHz at 0.25 / 0.5 mA | 0.988 to 0.999 / 0.926 to 0.981 | `fs_hot` |
+| `swing` | change of Vx - Vy at -0.5 / 0.5 mA | -2.18 to -1.26 / 2.25 to 6.22 mV | `sf_hot` |
+| `thd` | `h2_db` / `h3_db` | -51.3 to -40.1 / -51.7 to -46.1 dB | `sf_cold` / `ss_cold` |
+| `thd` | `out_vpp` | 0.497 to 0.506 V | |
+| `noise` | `in_pa` | 14.0 to 17.6 pA/rtHz | `ff_hot` |
+| `step` | `rise_first_ns`, 0.25 / 0.5 mA | 1.13 to 1.85 / 1.38 to 2.40 ns | `ff_hot` / `ss_hot` |
 
-The least chord gain is short of its row through the top mirror's over-copy at rest, as the topology study found, and `ladcc:spec:swing_gain_min/schematic` holds it open. The output resistance at Z is 9.6 kOhm (`ff_cold`) to 16.5 kOhm (`ss_hot`), against the 40 kOhm that the sizing of step 5 must reach (review finding R5-1). The nominal offset of up to 4.0 mV at the corners adds to the mismatch sigma of 1.66 mV, and the row holds only the sigma.
+The full swing is met on the schematic since the Z-tracking hold of step 5a ("Conveyor topology study", section "Candidate 4: Z-tracking hold"), where the held-drain conveyor of step 4c read 0.881. The study also records what no row of sign-off sees: over 40 mismatch samples the least chord gain falls below 0.95 in one sample at three -40 C corners (0.946 at sf and ff -40 C), and at -0.5 mA the Iz/Ix bandwidth is only 27 MHz at fs 85 C, because a change of Z reaches the top mirror's input through the selector. The output resistance at Z is 13.2 kOhm (`ff_cold`) to 22.6 kOhm (`ss_hot`), against the 40 kOhm that the sizing of step 5 must reach (review finding R5-1), and Iz/Ix stays above 1 because the mirrors' rest over-copy outweighs the loss into it. The nominal offset of up to 4.0 mV at the corners adds to the mismatch sigma of 1.67 mV, and the row holds only the sigma.
 
-The distortion is mostly the 2nd harmonic, and it is worst at -40 C with the slow NMOS, as review finding R5-5 found. The noise comes from the two mirrors and the two sources held in their inputs, and at tt the pb line's feed device adds about a fifth of the power through its gain of 3.16 into `XPLOADN`. Lower gm in the mirrors and the held-input sources, or source degeneration, is what the sizing of step 5 can use.
+The distortion is mostly the 2nd harmonic and is worst at -40 C, as review finding R5-5 found. A 0.5 Vpp signal stays between the floor and the ceiling, so the tracking does not help it. The noise comes from the two mirrors, the hold and return sources at their inputs and the pb line, whose reference branch runs at 16 units so that its own noise reaches Z through the 24 pb units at the mirror inputs with a gain of 1.52 at tt (18.6 to 23.7 pA/rtHz with the branch at 4 units).
 
-The step out of X, where the top mirror takes the step, is the slow edge. At tt its rise is 2.25 ns against 1.25 ns into X, and it overshoots by 10.8 % against at most 0.11 % on the other three edges. At `sf_hot` X falls by about 0.36 V for 2 ns after a step of 0.25 mA out of X, and `nd`, the drain of the top mirror's input, falls from 1.12 to 0.47 V while the mirror's gate `gp` follows slowly. The rise back then overshoots. Only tt (every edge) and `sf_hot` (the edge out of X) were looked at in this detail. No row holds the step response.
+The step out of X, where the top mirror takes the step, is the slow edge, as on the held-drain conveyor: at tt its rise is about 2.4 ns against 1.4 ns into X, and the overshoot reaches 18.8 % at `sf_hot`. No row holds the step response.
 
 ## Faults
 
@@ -285,7 +288,7 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 `make studies` also runs `make studies-amp`, the error amplifier study of build step 4a (`doc/studies/amp.rst`). It simulates the benches in `doc/studies/amp/` with `signoff sim` at the nine corners and 40 mismatch samples, on four cores in about half a minute, and rewrites the generated tables in `doc/studies/amp_tables.rst`. A failed run or a figure that is not a number stops it before the tables are replaced.
 
-`make studies` finally runs `make studies-topology`, the conveyor topology study of build step 4b (`doc/studies/topology.rst`). It runs the benches of `doc/studies/topology/topology.toml` for every candidate file `doc/studies/topology/ccii_NAME.spice`, at the nine corners with the kit's resistor model and with the emulated coefficient, and rewrites `doc/studies/topology_tables.rst`. A missed row is reported in the tables and does not stop the target, while a run that gives no figures does. It takes about a minute per candidate on four cores.
+`make studies` finally runs `make studies-topology`, the conveyor topology study of build steps 4b and 5a (`doc/studies/topology.rst`). It runs the benches of `doc/studies/topology/topology.toml` for every candidate file `doc/studies/topology/ccii_NAME.spice`, at the nine corners with the kit's resistor model and with the emulated coefficient, and rewrites `doc/studies/topology_tables.rst`. The Z-tracking candidate also runs its large-signal, latch, supply, noise, distortion and swing-point benches with both models, and with the kit's model its junction areas, mismatch samples at six corners and selector offsets (`make topology-more-track`). A missed row is reported in the tables and does not stop the target, while a run that gives no figures does. `TOPO_JOBS` sets the cores of each run (4 unless set).
 
 ## Monte Carlo of the offset
 
@@ -312,4 +315,4 @@ CI must finish within 60 minutes on a 2-core machine, and the target is 45. The 
 | sign-off `faults` (two faults) | 5.4 |
 | sign-off `lock` | 0.0 |
 
-The resistance and capacitance checks and the bench check inside pytest run `signoff extract`, `signoff sim` and ngspice. `make studies` runs outside CI and took 4.6 minutes on eight cores for commit "Study tables regenerated by make studies" (0ba0f7c). `make mc` took 17 s on six cores for commit 17624e3.
+The resistance and capacitance checks and the bench check inside pytest run `signoff extract`, `signoff sim` and ngspice. `make studies` runs outside CI and took 21.6 minutes with `TOPO_JOBS=6` from a clean clone of commit 3ba8853, the Z-tracking candidate taking most of it. `make mc` took 17 s on six cores for commit 17624e3.
