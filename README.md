@@ -294,7 +294,7 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 `make mc` runs the `dc` bench at tt over far more mismatch samples than the 40 of `offset_sigma`, outside CI. It calls `signoff sim` with `MC_SAMPLES` samples on `MC_JOBS` cores (300 and 4 unless set), and a second time with 40 samples. `python -m ladcc.studies.mc` then reads `offset_mv` and `idd_ma` from every sample's `run.log` and the seed from its deck, compares the first 40 samples with the short run, and writes `doc/studies/mc_report.rst`. The exit status of `signoff sim` is ignored because a missed row also gives 1. The target fails instead when a sample folder is missing, or when its log reports an ngspice error or does not hold each figure exactly once as a number.
 
-For commit 17624e3 the 300 samples gave an offset sigma of 1.625 mV and a worst sample of 5.94 mV, and the first 40 gave 1.664 mV, the figure of sign-off's own 40 samples. The target took 17 s with `MC_JOBS=6`. Sample K runs with seed K whatever the number of samples, so the first 40 samples of `make mc` and the 40 of `signoff run` are the same samples. That was seen once, sample for sample, against `signoff run --only spec`, and `make mc` compares them with a 40-sample `signoff sim` on every run.
+For the Z-tracking conveyor of commit 9f0a046 the 300 samples gave an offset sigma of 1.631 mV and a worst sample of 6.02 mV, and the first 40 gave 1.669 mV, the figure of sign-off's own 40 samples. The target took about 20 s with `MC_JOBS=6`. Sample K runs with seed K whatever the number of samples, so the first 40 samples of `make mc` and the 40 of `signoff run` are the same samples. That was seen once, sample for sample, against `signoff run --only spec`, and `make mc` compares them with a 40-sample `signoff sim` on every run.
 
 ## Open items
 
@@ -315,4 +315,4 @@ CI must finish within 60 minutes on a 2-core machine, and the target is 45. The 
 | sign-off `faults` (two faults) | 5.4 |
 | sign-off `lock` | 0.0 |
 
-The resistance and capacitance checks and the bench check inside pytest run `signoff extract`, `signoff sim` and ngspice. `make studies` runs outside CI and took 21.6 minutes with `TOPO_JOBS=6` from a clean clone of commit 3ba8853, the Z-tracking candidate taking most of it. `make mc` took 17 s on six cores for commit 17624e3.
+The resistance and capacitance checks and the bench check inside pytest run `signoff extract`, `signoff sim` and ngspice. `make studies` runs outside CI and took 21.6 minutes with `TOPO_JOBS=6` from a clean clone of commit 3ba8853, the Z-tracking candidate taking most of it. `make mc` took about 20 s on six cores.
