@@ -302,17 +302,17 @@ For the Z-tracking conveyor of commit 9f0a046 the 300 samples gave an offset sig
 
 ## CI time
 
-CI must finish within 60 minutes on a 2-core machine, and the target is 45. The figures below come from one run of `.ci/run` on a clean clone of commit "Offset Monte Carlo report from make mc over 300 samples" (b712c61), pinned to two cores with `taskset -c 0,1`, with `SIGNOFF_FLAGS="-j 2"` and an empty HOME. The sign-off steps are the seconds that `report.json` gives for each check.
+CI must finish within 60 minutes on a 2-core machine, and the target is 45. The figures below come from one run of `.ci/run` on a clean clone of commit "Pending reasons and make mc report on the final Z-tracking netlist" (ebb94d5), pinned to two cores with `taskset -c 0,1`, with `SIGNOFF_FLAGS="-j 2"` and an empty HOME. The sign-off steps are the seconds that `report.json` gives for each check. The spec step grew from 89 s at step 4d with the new `load` bench and the larger Z-tracking netlist, whose operating points are now found by source stepping.
 
 | Step | Seconds |
 |---|---|
-| whole `.ci/run`, wall time | 133 |
-| pytest (698 tests) | 27 |
-| sign-off `drc` | 6.9 |
-| sign-off `lvs` | 4.8 |
-| sign-off `pex` | 5.6 |
-| sign-off `spec` (eleven benches at nine corners, `startup` and `step` twice, `dc` over 40 samples) | 89.3 |
-| sign-off `faults` (two faults) | 5.4 |
-| sign-off `lock` | 0.0 |
+| whole `.ci/run`, wall time | 464 |
+| pytest (823 tests) | 90 |
+| sign-off `drc` | 22.3 |
+| sign-off `lvs` | 12.9 |
+| sign-off `pex` | 17.6 |
+| sign-off `spec` (twelve benches at nine corners, `startup`, `step` and `load` twice, `dc` over 40 samples) | 327.2 |
+| sign-off `faults` (two faults) | 16.6 |
+| sign-off `lock` | 0.2 |
 
 The resistance and capacitance checks and the bench check inside pytest run `signoff extract`, `signoff sim` and ngspice. `make studies` runs outside CI and took 21.6 minutes with `TOPO_JOBS=6` from a clean clone of commit 3ba8853, the Z-tracking candidate taking most of it. `make mc` took about 20 s on six cores.
