@@ -56,10 +56,10 @@ def test_two_samples_are_the_least():
     ("missing", 3, "lacks 1 of 3 samples: 2"),
     ("good", 4, "lacks 1 of 4 samples: 4"),
     ("good", 2, "tt_sample_3, beyond the 2 samples"),
-    ("garbled", 2, "cannot read 'offset_mv = -2.0e[+]0x'"),
+    ("garbled", 2, "cannot read '-2.0e[+]0x' in 'offset_mv = -2.0e[+]0x'"),
     ("duplicate", 2, "holds 2 values of offset_mv"),
     ("no_figure", 2, "holds 0 values of idd_ma"),
-    ("not_finite", 2, "not a finite number"),
+    ("not_finite", 2, "nan in 'offset_mv = nan' is not a finite number"),
     ("error", 2, "ngspice reported 'Error: measure offset failed'"),
     ("absent", 2, "no folder"),
 ])
@@ -112,6 +112,21 @@ def test_seeds_are_read_from_each_sample():
     assert mc.seed_sentence([1, 2, 3]) == "Sample K was run with ``.option seed=K``."
     assert mc.seed_sentence([1, 7, 3]) == ("1 samples were not run with their own number as the seed, "
                                            "among them sample 2 with seed 7.")
+
+
+def test_seed_is_read_beside_other_options(tmp_path):
+    # signoff writes the options of [spice] on the seed's line
+    for number, text in ((1, ".option seed=1 gminsteps=0\n"), (2, ".option gminsteps=0 seed=2\n")):
+        (tmp_path / f"tt_sample_{number}").mkdir()
+        (tmp_path / f"tt_sample_{number}" / "run.sp").write_text(text)
+    assert mc.read_seeds(tmp_path, 2) == [1, 2]
+
+
+def test_garbled_seed_fails(tmp_path):
+    (tmp_path / "tt_sample_1").mkdir()
+    (tmp_path / "tt_sample_1" / "run.sp").write_text(".option seed=1x gminsteps=0\n")
+    with pytest.raises(MonteCarloError, match="sets 0 seeds"):
+        mc.read_seeds(tmp_path, 1)
 
 
 def test_sample_without_one_seed_fails(tmp_path):

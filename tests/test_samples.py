@@ -84,7 +84,7 @@ def test_table(capsys):
     ("no_figure", 2, "holds 0 values of pd_z_mv"),
     ("repeated", 2, "holds 2 values of nd_z_mv"),
     ("garbled", 2, "cannot read '-2.0e\\[\\+\\]0x'"),
-    ("not_finite", 2, "nan in 'nd_z_mv = nan'"),
+    ("not_finite", 2, "nan in 'nd_z_mv = nan' is not a finite number"),
     ("error", 2, "ngspice reported 'Error: no such vector xdut.xcore.nd'"),
     ("aborted", 2, "ngspice reported 'run simulation\\(s\\) aborted'"),
     ("absent", 2, "no folder"),

@@ -36,7 +36,7 @@ def number(text, line, error=StudyError):
     except ValueError:
         raise error(f"cannot read {text!r} in {line!r}") from None
     if not math.isfinite(value):
-        raise error(f"{text} in {line!r}")
+        raise error(f"{text} in {line!r} is not a finite number")
     return value
 
 

@@ -5,12 +5,13 @@ import sys
 import tomllib
 from pathlib import Path
 
+from ladcc.studies import samples as sample_runs
+
 FIGURES = ("offset_mv", "idd_ma")
 ROW = "offset_sigma"
 CORNER = "tt"
-PRINTED = re.compile(r"^(?P<name>\w+)\s*=(?P<value>.*)$")
 FOLDER = re.compile(rf"^{CORNER}_sample_(?P<number>\d+)$")
-SEED = re.compile(r"^\.option seed=(\d+)\s*$", re.M)
+SEED = re.compile(r"^\.option\b[^\n]*?\bseed=(\d+)(?![^\s])", re.M | re.I)
 
 
 class MonteCarloError(RuntimeError):
@@ -19,28 +20,7 @@ class MonteCarloError(RuntimeError):
 
 def read_log(path):
     """offset_mv and idd_ma of one sample's run.log, each printed exactly once."""
-    path = Path(path)
-    if not path.is_file():
-        raise MonteCarloError(f"no file {path}")
-    found = {name: [] for name in FIGURES}
-    for line in path.read_text(errors="replace").splitlines():
-        line = line.strip()
-        if line.lower().startswith("error"):
-            raise MonteCarloError(f"{path}: ngspice reported {line!r}")
-        match = PRINTED.match(line)
-        if not match or match["name"] not in found:
-            continue
-        try:
-            value = float(match["value"])
-        except ValueError:
-            raise MonteCarloError(f"{path}: cannot read {line!r}") from None
-        if not math.isfinite(value):
-            raise MonteCarloError(f"{path}: {line!r} is not a finite number")
-        found[match["name"]].append(value)
-    for name, values in found.items():
-        if len(values) != 1:
-            raise MonteCarloError(f"{path} holds {len(values)} values of {name}, expected one")
-    return {name: values[0] for name, values in found.items()}
+    return sample_runs.read_log(path, FIGURES, MonteCarloError)
 
 
 def read_samples(folder, count):
@@ -76,12 +56,7 @@ def read_seeds(folder, count):
 
 
 def spread(values):
-    """Mean and sigma, the latter with n - 1 in the denominator as signoff's own sigma has."""
-    if len(values) < 2:
-        raise MonteCarloError(f"a sigma needs at least two samples, not {len(values)}")
-    mean = math.fsum(values) / len(values)
-    sigma = math.sqrt(math.fsum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    return mean, sigma
+    return sample_runs.spread(values, MonteCarloError)
 
 
 def worst(values, key=abs):

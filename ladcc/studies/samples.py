@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 from ladcc.studies.collect import number
-from ladcc.studies.mc import spread
 
 PRINTED = re.compile(r"^(?P<name>\w+)\s*=(?P<value>.*)$")
 ERROR = re.compile(r"(?i)^\s*(?:error|fatal)\b|error:|simulation\(s\) aborted|timestep too small")
@@ -44,27 +43,33 @@ def runs(folder, corner):
     return found
 
 
-def read_log(path, figures):
+def read_log(path, figures, error=SamplesError):
     """The figures of one run.log, each printed exactly once as a finite number."""
     path = Path(path)
     if not path.is_file():
-        raise SamplesError(f"no file {path}")
+        raise error(f"no file {path}")
     found = {name: [] for name in figures}
     for line in path.read_text(errors="replace").splitlines():
         line = line.strip()
         if ERROR.search(line):
-            raise SamplesError(f"{path}: ngspice reported {line!r}")
+            raise error(f"{path}: ngspice reported {line!r}")
         match = PRINTED.match(line)
         if not match or match["name"] not in found:
             continue
-        try:
-            found[match["name"]].append(number(match["value"].strip(), line, SamplesError))
-        except SamplesError as failure:
-            raise SamplesError(f"{path}: {failure}") from None
+        found[match["name"]].append(number(match["value"].strip(), line, lambda text: error(f"{path}: {text}")))
     for name, values in found.items():
         if len(values) != 1:
-            raise SamplesError(f"{path} holds {len(values)} values of {name}, expected one")
+            raise error(f"{path} holds {len(values)} values of {name}, expected one")
     return {name: values[0] for name, values in found.items()}
+
+
+def spread(values, error=SamplesError):
+    """Mean and sigma, the latter with n - 1 in the denominator as signoff's own sigma has."""
+    if len(values) < 2:
+        raise error(f"a sigma needs at least two samples, not {len(values)}")
+    mean = math.fsum(values) / len(values)
+    sigma = math.sqrt(math.fsum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma
 
 
 def read_samples(folder, corner, base, count, figures):
