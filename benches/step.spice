@@ -8,10 +8,6 @@ xload z middle 0 res_load1k
 cload z middle 0.5p
 vmiddle middle 0 0.75
 
-* gmin stepping can settle on a root at kilovolts, where the xhigh_po body resistance of the kit
-* model has turned negative, so the operating point is taken by source stepping instead
-.option gminsteps=0
-
 .control
 tran 20p 245n 0 20p
 linearize v(z) i(vmeter)

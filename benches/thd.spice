@@ -6,10 +6,6 @@ xdut x y z vdd 0 ccii
 rload z middle 1k
 vmiddle middle 0 0.75
 
-* gmin stepping can settle on a root at kilovolts, where the xhigh_po body resistance of the kit
-* model has turned negative, so the operating point is taken by source stepping instead
-.option gminsteps=0
-
 .control
 * two periods to settle, then four periods for the transform
 tran 0.1n 1.5u 0 0.1n

@@ -7,10 +7,6 @@ vheld held 0 0.8
 rload z middle 1k
 vmiddle middle 0 0.75
 
-* gmin stepping can settle on a root at kilovolts, where the xhigh_po body resistance of the kit
-* model has turned negative, so the operating point is taken by source stepping instead
-.option gminsteps=0
-
 .control
 ac dec 20 10k 10g
 let transfer = mag(v(x) / v(y))

@@ -6,10 +6,6 @@ xdut x y z vdd 0 ccii rtc={rtc}
 vz drive 0 dc 0.2 pwl(0 0.2 10u 0.2 230u 1.3 240u 1.3)
 vmeter drive z 0
 
-* gmin stepping can settle on a root at kilovolts, where the xhigh_po body resistance of the kit
-* model has turned negative, so the operating point is taken by source stepping instead
-.option gminsteps=0
-
 .control
 * in hsa mode ngspice solves every point of a dc sweep from scratch, and single points of a swept
 * v(z) came back on another root, so z is ramped in a transient, which follows the circuit from one

@@ -15,10 +15,6 @@ rcurrent zc middle 1k
 vshort aic aoc dc 0
 iinject 0 aic dc 0 ac 1
 
-* gmin stepping can settle on a root at kilovolts, where the xhigh_po body resistance of the kit
-* model has turned negative, so the operating point is taken by source stepping instead
-.option gminsteps=0
-
 .control
 ac dec 20 1 10g
 set wr_singlescale

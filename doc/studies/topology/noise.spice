@@ -6,10 +6,6 @@ xdut x y z vdd 0 ccii rtc={rtc}
 rload z middle 1k noisy=0
 vmiddle middle 0 0.75
 
-* gmin stepping can settle on a root at kilovolts, where the xhigh_po body resistance of the kit
-* model has turned negative, so the operating point is taken by source stepping instead
-.option gminsteps=0
-
 .control
 * the load is noiseless, so the figure is the conveyor's own noise
 noise v(z, middle) ix dec 1 1meg 1meg

@@ -5,10 +5,6 @@ vz z 0 {vz}
 vkx kx 0 {kx}
 xdut x y z vdd 0 ccii rtc={rtc}
 
-* gmin stepping can settle on a root at kilovolts, where the xhigh_po body resistance of the kit
-* model has turned negative, so the operating point is taken by source stepping instead
-.option gminsteps=0
-
 .control
 op
 let ib = @m.xdut.xcore.xbias.xmsense.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -12,10 +12,6 @@ vd4 d4 0 -0.3
 vg4 g4 0 0
 xrow4 d4 g4 0 pfet_row l=1.5
 
-* gmin stepping can settle on a root at kilovolts, where the xhigh_po body resistance of the kit
-* model has turned negative, so the operating point is taken by source stepping instead
-.option gminsteps=0
-
 .control
 * l = 0.7 um, 0.9 ua/um
 dc vg1 0 -1.2 -1m

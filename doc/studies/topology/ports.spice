@@ -6,10 +6,6 @@ xdut x y z vdd 0 ccii rtc={rtc}
 vz z middle dc 0 ac 0
 vmiddle middle 0 0.75
 
-* gmin stepping can settle on a root at kilovolts, where the xhigh_po body resistance of the kit
-* model has turned negative, so the operating point is taken by source stepping instead
-.option gminsteps=0
-
 .control
 * x driven by current, y and z held
 ac dec 10 100k 1meg

@@ -8,10 +8,6 @@ vmiddle middle 0 0.75
 vend end 0 {(ramp_us + 10) * 1u}
 vstop stop 0 {(ramp_us + 10.1) * 1u}
 
-* gmin stepping can settle on a root at kilovolts, where the xhigh_po body resistance of the kit
-* model has turned negative, so the operating point is taken by source stepping instead
-.option gminsteps=0
-
 .control
 op
 let idd_op = -i(vsup)

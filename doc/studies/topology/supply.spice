@@ -8,10 +8,6 @@ vmeter load z 0
 rload load middle 1k
 vmiddle middle 0 0.75
 
-* gmin stepping can settle on a root at kilovolts, where the xhigh_po body resistance of the kit
-* model has turned negative, so the operating point is taken by source stepping instead
-.option gminsteps=0
-
 .control
 * operating points at the three supplies
 op

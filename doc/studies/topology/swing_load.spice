@@ -9,10 +9,6 @@ vmiddle middle 0 0.75
 * the full-scale current of 1 vpp at z, read as a node voltage
 vfull full 0 {0.5 / rload_ohm}
 
-* gmin stepping can settle on a root at kilovolts, where the xhigh_po body resistance of the kit
-* model has turned negative, so the operating point is taken by source stepping instead
-.option gminsteps=0
-
 .control
 op
 let full = v(full)

@@ -7,10 +7,6 @@ vmeter load z 0
 rload load middle 1k
 vmiddle middle 0 0.75
 
-* gmin stepping can settle on a root at kilovolts, where the xhigh_po body resistance of the kit
-* model has turned negative, so the operating point is taken by source stepping instead
-.option gminsteps=0
-
 .control
 dc ix -0.5m 0.5m 0.25m
 let sweep = i(vmeter)

@@ -6,9 +6,6 @@ xdut x y z vdd 0 ccii
 rload z middle 1k
 vmiddle middle 0 0.75
 
-* as in the bench decks, source stepping and never gmin stepping
-.option gminsteps=0
-
 .control
 op
 let xpin_ms = 1e3 * @m.xdut.xcore.xpin.msky130_fd_pr__pfet_01v8_lvt[gm]

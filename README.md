@@ -185,7 +185,7 @@ The `step` deck writes the drive current and V(z), and `python -m benches.step` 
 
 The `thd` deck writes V(z) linearized at 0.1 ns, and `python -m benches.thd` runs as the bench's post script. It keeps the last four periods, after two periods of settling, and finds the fundamental and harmonics 2 to 10 by a DFT over exactly that window, so the DC level at Z does not count. `thd_db` is the root-sum-square of the harmonics over the fundamental. The script exits with 1, which voids the run, when the file is missing or garbled, the time step is not uniform, the record is shorter than the window or the fundamental is zero. In plain ngspice, `tests/cases/thd_known.spice` sums a 4 MHz sine and 2nd, 3rd and 5th harmonics of known size, and pytest requires the script to read its -41.14 dB within 1 dB. The 2nd harmonic alone (-46.0 dB) or 10 log10 of the amplitude ratio (-20.6 dB) would miss by more than that.
 
-Every bench deck sets `.option gminsteps=0`, so ngspice finds the operating point by source stepping when its first Newton iteration fails, and never by gmin stepping. Under gmin stepping, mismatch sample 612250017 of `signoff sim signoff/ladcc.toml dc --schematic --corner ff_hot --samples 100 --seed 20261225` settled with node X of `bias_tr` at 10.9 kV and the reference off (Vx = 1.356 V, 0.244 mA). That point is a root of the kit's models and not of the circuit. Above about 58 V across its body the res_xhigh_po model has a negative resistance, and there XR1 drives 5.0 mA into X, which the impact-ionisation current of XMCAS and XMSTART returns to VSS. Source stepping settles the same sample at Vx = 0.803 V and 0.716 mA, as a 1 us supply ramp does. `tests/test_operating_point.py` runs the `dc` deck on that sample, whose kit sections, seed and cells are kept in `tests/cases/ccii_ff_hot_sample17.spice`. It requires Vx between 0.70 and 0.90 V and node X below 1.5 V, and it checks that the deck without the option still reaches the kilovolt root.
+`signoff/ladcc.toml` sets `options = "gminsteps=0"` under `[spice]`, which signoff writes into the header of every run, schematic and extracted alike, so ngspice finds the operating point by source stepping when its first Newton iteration fails, and never by gmin stepping. The study and bench-check configurations set the same. Under gmin stepping, mismatch sample 612250017 of `signoff sim signoff/ladcc.toml dc --schematic --corner ff_hot --samples 100 --seed 20261225` settled with node X of `bias_tr` at 10.9 kV and the reference off (Vx = 1.356 V, 0.244 mA). That point is a root of the kit's models and not of the circuit. Above about 58 V across its body the res_xhigh_po model has a negative resistance, and there XR1 drives 5.0 mA into X, which the impact-ionisation current of XMCAS and XMSTART returns to VSS. Source stepping settles the same sample at Vx = 0.803 V and 0.716 mA, as a 1 us supply ramp does. `tests/test_operating_point.py` runs the `dc` deck on that sample, whose kit sections, seed and cells are kept in `tests/cases/ccii_ff_hot_sample17.spice`, with the options read from `signoff/ladcc.toml`. It requires Vx between 0.70 and 0.90 V and node X below 1.5 V, and it checks that the deck without the options still reaches the kilovolt root.
 
 ### Bench checks
 
