@@ -305,13 +305,15 @@ topology-%: venv
 # track beyond the nine-corner benches, kit resistor model: the drawn junction areas, the pb reference
 # branch at its former 4 units, mismatch samples, and selector offsets of 3 sigma at the hot fast corners
 TRACK = $(TOPO)/track/more
-TRACK_ARGS = -D candidate=track --at vy=0.8 --at rtc=1
+TRACK_VY = $(shell sed -n 's/^\* vy = \([0-9.]*\)$$/\1/p' $(TOPO_DIR)/ccii_track.spice)
+TRACK_ARGS = -D candidate=track --at vy=$(TRACK_VY) --at rtc=1
 TRACK_SEED = 20261223
 TRACK_SAMPLES = 40
 TRACK_STEP = 0.01
 TRACK_MC_CORNERS = tt$(comma)ss_cold$(comma)sf_cold$(comma)ff_cold$(comma)ff_hot$(comma)fs_hot
 
 topology-more-track: venv
+	test -n "$(TRACK_VY)"
 	rm -rf $(TRACK)
 	mkdir -p $(TRACK)/junctions $(TRACK)/pb4 $(TRACK)/offset
 	$(PYTHON) -m ladcc.studies.junctions $(TOPO_DIR)/ccii_track.spice $(TRACK)/junctions/ccii_track.spice
